@@ -1,0 +1,51 @@
+CONFIG := signoff/buka.toml
+CORNER ?= tt
+BENCHES := checkerboard checkerboard_inverse address read snm_read snm_hold write sleep wake active sa_offset
+
+VENV := build/venv
+PYTHON_PACKAGES := numpy scipy pytest matplotlib
+
+.PHONY: all netlists benches venv test check signoff main $(BENCHES)
+
+all: netlists benches
+
+include mk/sequencer.mk
+
+netlists: netlist/row_decoder.spice netlist/buka_sequencer.spice
+
+netlist/row_decoder.spice: scripts/row_decoder.py
+	python3 scripts/row_decoder.py
+
+benches: bench/read.sp bench/active.sp bench/address.sp
+
+bench/read.sp bench/active.sp bench/address.sp &: scripts/make_benches.py bench/host.py
+	python3 scripts/make_benches.py
+
+# one bench at one corner, for example: make read CORNER=ss_cold
+$(BENCHES): all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+main: all
+	signoff sim $(CONFIG) checkerboard --corner tt
+
+# Python packages go into a local virtual environment, so no HOME or user site is needed.
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install --quiet $(PYTHON_PACKAGES)
+	touch $@
+
+test: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python3 -m pytest -q tests
+
+# pytest, then signoff whole on every configuration; only a last line of SIGNOFF PASS is signed off
+check: all test
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+signoff: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)

@@ -1,0 +1,69 @@
+sense amplifier offset by bisection and resolve time
+
+* The bitlines sit 60 mV below VDD with dv split evenly between them, so dv = 120 mV is
+* exactly the read of a weak cell with BL at VDD.
+.param dv=0
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddp_source vddp_in 0 {vdd}
+rvddp vddp_in vddp 10
+
+* BITLINES
+vbl_source bl_in 0 {vdd-0.06+dv/2}
+rbl bl_in bl 100k
+cbl bl 0 25f
+vblb_source blb_in 0 {vdd-0.06-dv/2}
+rblb blb_in blb 100k
+cblb blb 0 25f
+
+* CONTROLS
+vsae_source sae_in 0 pwl(0 0 0.2n 0 0.35n {vdd})
+rsae sae_in sae 500
+viso_source iso_in 0 0
+riso iso_in iso 1k
+
+* DEVICE UNDER TEST
+xsa bl blb sae iso q vddp 0 sense_amp
+cq q 0 20f
+xload q_load q vdd 0 sg13g2_inv_1
+.nodeset v(xsa.hold)=0 v(xsa.hold_b)={vdd}
+
+.control
+save v(sae) v(xsa.sn) v(xsa.snb)
+
+* BISECTION
+* Twelve halvings of the 200 mV bracket leave 0.05 mV. The decision is read from the sense
+* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step.
+set low = -0.1
+set high = 0.1
+repeat 12
+  let middle = ($low + $high)/2
+  set dv_try = "$&middle"
+  alterparam dv = $dv_try
+  reset
+  tran 5p 2n
+  let last = length(v(xsa.sn)) - 1
+  let decision = v(xsa.sn)[last] - v(xsa.snb)[last]
+  if decision > 0
+    set high = "$dv_try"
+  else
+    set low = "$dv_try"
+  end
+  destroy all
+end
+let offset = 1000*($low + $high)/2
+echo "offset_mv = $&offset"
+
+* RESOLVE TIME AT THE DESIGN SPLIT
+alterparam dv = 0.12
+reset
+tran 5p 2n
+let half = v(xsa.sn)[0]/2
+meas tran sae_rise when v(sae)=$&half rise=1 > /dev/null
+meas tran latch_fall when v(xsa.snb)=$&half fall=1 > /dev/null
+let resolve = (latch_fall - sae_rise)*1e9
+echo "resolve_ns = $&resolve"
+.endc
+
+.end

@@ -1,0 +1,58 @@
+"""Macro current from VDD in the settled sleep state, holding a checkerboard.
+
+Run from the project root by signoff as a command bench.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import host  # noqa: E402
+from host import BenchError, ns  # noqa: E402
+
+START, END = 100e-9, 300e-9     # averaging window, after the start-up of the transient
+STOP = END + 2e-9
+FLAT_MV = 10
+
+
+def deck(header, netlist, folder, vdd):
+    lines = ["sleep current of the macro holding a checkerboard", *host.sleeping_macro(header, netlist, folder)]
+    lines += host.sleep_state(stores_one, vdd)
+    control = [f"tran 1n {ns(STOP)} 0 5n",
+               f"meas tran current avg i(vdd) from={ns(START)} to={ns(END)}",
+               "let i_sleep_na = -current*1e9", 'echo "i_sleep_na = $&i_sleep_na"',
+               f"meas tran vddp_sleep find v(xmem.vddp) at={ns(END)}", 'echo "vddp_sleep_v = $&vddp_sleep"']
+    control = host.settle_check(control, START, END)
+    lines += ["", ".options method=gear klu", ".save v(xmem.vdda) v(xmem.vddp) i(vdd)", ".control",
+              *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stores_one(word, bit):
+    return (host.checkerboard(word) >> bit) & 1
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        host.kit_cells(folder, netlist)
+        log = host.ngspice(folder, "sleep", deck(header, netlist, folder, vdd))
+        drift = host.printed(log, "vdda_drift_mv")
+        if drift > FLAT_MV:
+            raise BenchError(f"VDDA moved {drift:.1f} mV while averaging, so the start was not settled")
+        current = host.printed(log, "i_sleep_na")
+    except BenchError as error:
+        print(f"sleep: {error}", file=sys.stderr)
+        return 1
+    print(f"i_sleep_na = {current:.3f}")
+    print(f"vdda_sleep_v = {host.printed(log, 'vdda_sleep_v'):.4f}")
+    print(f"vddp_sleep_v = {host.printed(log, 'vddp_sleep_v'):.4f}")
+    print(f"vdda_drift_mv = {drift:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORDS = 16
+BITS = 16
+
+
+def stores_one(word, bit):
+    return (word + bit) % 2 == 0
+
+
+def sleep_deck(header, netlist, vdd):
+    cells = [(word, bit) for word in range(WORDS) for bit in range(BITS)]
+    high = vdd - 0.3  # near the retention voltage, so the operating point starts close
+
+    lines = [
+        "Array on the retention clamp in sleep, checkerboard",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'netlist' / 'bitcell.spice'}",
+        "",
+        "* SUPPLY AND SLEEP CONTROLS",
+        "vdd vdd 0 {vdd}",
+        "vsleep sleep_drive 0 {vdd}",
+        "rsleep sleep_drive sleep 100",
+        "viso iso_drive 0 {vdd}",
+        "riso iso_drive iso 100",
+        "xswitch vdd 0 sleep iso vddp vdda iso_ao power_switch",
+        "",
+        "* WORD LINES AND BITLINES LOW",
+        "vwl wl_drive 0 0",
+        "rwl wl_drive wl 100",
+        "vbl bl_drive 0 0",
+        "rbl bl_drive bl 100",
+        "vblb blb_drive 0 0",
+        "rblb blb_drive blb 100",
+        "",
+        "* ARRAY",
+    ]
+    lines += [f"xcell_{word}_{bit} bl blb wl vdda 0 bitcell" for word, bit in cells]
+
+    # VDDA is held by a .nodeset in the first pass, and every latch node starts
+    # from an .ic guess. Without them the cells settle metastable near half VDDA.
+    # A .nodeset on all 512 cell nodes would cost about 2.5 s more a sample, so
+    # the data is checked after the operating point instead.
+    lines += ["", f".nodeset v(vdda)={high:.4f}"]
+    for word, bit in cells:
+        q, qb = (high, 0) if stores_one(word, bit) else (0, high)
+        lines.append(f".ic v(xcell_{word}_{bit}.q)={q:.4f} v(xcell_{word}_{bit}.qb)={qb:.4f}")
+
+    lines += ["", ".control", "op", "print v(vdda)"]
+    lines += [f"print v(xcell_{word}_{bit}.q) v(xcell_{word}_{bit}.qb)" for word, bit in cells]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def butterfly_deck(header, netlist, vdda):
+    reach = vdda / 2 ** 0.5
+    return f"""Hold SNM of the bitcell at the retention voltage
+.include {header}
+.include {netlist}
+
+* RETENTION SUPPLY AND HOLD ACCESS
+vdda vdda 0 {vdda:.6f}
+vwl wl_drive 0 0
+rwl wl_drive wl 100
+vbl bl_drive 0 0
+rbl bl_drive bl 100
+vblb blb_drive 0 0
+rblb blb_drive blb 100
+
+* ROTATED FIXTURE
+vu u 0 0
+eright q_right qb_right u 0 {{sqrt(2)}}
+xright q_right qb_right blb wl vdda 0 bitcell_half
+eleft qb_left q_left u 0 {{-sqrt(2)}}
+xleft qb_left q_left bl wl vdda 0 bitcell_half
+
+.save v(u) v(qb_right) v(q_left)
+.dc vu {-reach:.6f} {reach:.6f} 1m
+
+.control
+run
+let v1 = v(u) + sqrt(2)*v(qb_right)
+let v2 = -v(u) + sqrt(2)*v(q_left)
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly.txt v1 v2
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def ngspice(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    # ngspice often exits 0 after an error in batch mode, so its log is read too.
+    if result.returncode != 0 or "Error" in log or "error:" in log:
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    if "transient op" in log.lower() or "gmin stepping failed" in log.lower():
+        raise BenchError(f"{name}: operating point did not converge, see {name}.log")
+    return log
+
+
+def printed(log, name):
+    for line in log.splitlines():
+        left, _, right = line.partition("=")
+        if left.strip() == name:
+            return float(right)
+    raise BenchError(f"{name} was not printed")
+
+
+def retention_voltage(folder, header, netlist, vdd):
+    log = ngspice(folder, "sleep", sleep_deck(header, netlist, vdd))
+    vdda = printed(log, "v(vdda)")
+
+    lost = []
+    for word in range(WORDS):
+        for bit in range(BITS):
+            q = printed(log, f"v(xcell_{word}_{bit}.q)")
+            qb = printed(log, f"v(xcell_{word}_{bit}.qb)")
+            held = q - qb if stores_one(word, bit) else qb - q
+            if held < vdda / 2:
+                lost.append((word, bit))
+    if lost:
+        word, bit = lost[0]
+        raise BenchError(f"sleep: {len(lost)} cells lost their data, the first at word {word} bit {bit}")
+    return vdda
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        vdda = retention_voltage(folder, header, netlist, vdd)
+        ngspice(folder, "butterfly", butterfly_deck(header, netlist, vdda))
+    except BenchError as error:
+        print(f"snm_hold: {error}", file=sys.stderr)
+        return 1
+
+    snm = subprocess.run([sys.executable, "-m", "buka.snm", str(folder / "butterfly.txt")],
+                         cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(snm.stderr)
+    if snm.returncode != 0:
+        return 1
+    print(snm.stdout, end="")
+    print(f"vdda_v = {vdda:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+.subckt control clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 iso_ao ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 pre_n wlen wen sae vddp vss
+
+* CLOCK GATE
+* The kit's latch gate samples ISO only while CLK is low, so ISO can change in the high phase
+* at wake without a runt internal edge.
+Xiso_n run iso_ao vddp vss sg13g2_inv_1
+Xgate gclk clk run vddp vss sg13g2_lgcp_1
+Xclk_reg gclk_reg gclk vddp vss sg13g2_buf_4       ; 22 register clocks
+Xclk_time gclk_time gclk vddp vss sg13g2_buf_1
+
+* INPUT REGISTERS
+Xa0 ra0 rab0 gclk_reg a0 vddp vddp vss sg13g2_dfrbp_1
+Xa1 ra1 rab1 gclk_reg a1 vddp vddp vss sg13g2_dfrbp_1
+Xa2 ra2 rab2 gclk_reg a2 vddp vddp vss sg13g2_dfrbp_1
+Xa3 ra3 rab3 gclk_reg a3 vddp vddp vss sg13g2_dfrbp_1
+Xce ce_q gclk_reg ce vddp vddp vss sg13g2_dfrbpq_1
+Xwe we_q gclk_reg we vddp vddp vss sg13g2_dfrbpq_1
+Xd0 dq0 gclk_reg d0 vddp vddp vss sg13g2_dfrbpq_1
+Xd1 dq1 gclk_reg d1 vddp vddp vss sg13g2_dfrbpq_1
+Xd2 dq2 gclk_reg d2 vddp vddp vss sg13g2_dfrbpq_1
+Xd3 dq3 gclk_reg d3 vddp vddp vss sg13g2_dfrbpq_1
+Xd4 dq4 gclk_reg d4 vddp vddp vss sg13g2_dfrbpq_1
+Xd5 dq5 gclk_reg d5 vddp vddp vss sg13g2_dfrbpq_1
+Xd6 dq6 gclk_reg d6 vddp vddp vss sg13g2_dfrbpq_1
+Xd7 dq7 gclk_reg d7 vddp vddp vss sg13g2_dfrbpq_1
+Xd8 dq8 gclk_reg d8 vddp vddp vss sg13g2_dfrbpq_1
+Xd9 dq9 gclk_reg d9 vddp vddp vss sg13g2_dfrbpq_1
+Xd10 dq10 gclk_reg d10 vddp vddp vss sg13g2_dfrbpq_1
+Xd11 dq11 gclk_reg d11 vddp vddp vss sg13g2_dfrbpq_1
+Xd12 dq12 gclk_reg d12 vddp vddp vss sg13g2_dfrbpq_1
+Xd13 dq13 gclk_reg d13 vddp vddp vss sg13g2_dfrbpq_1
+Xd14 dq14 gclk_reg d14 vddp vddp vss sg13g2_dfrbpq_1
+Xd15 dq15 gclk_reg d15 vddp vddp vss sg13g2_dfrbpq_1
+
+* WORD-LINE AND WRITE ENABLES
+* The enables wait one delay cell after the clock so the address registers have settled
+* before any predecoder can open. A read drops its word line once SAE has fired, which keeps
+* the bitline swing near the sensed split instead of the full supply.
+Xsettle gclk_late gclk_time vddp vss sg13g2_dlygate4sd1_1
+Xwl_hold wl_hold sae_t2 read_q vddp vss sg13g2_nand2_1
+Xwlen wlen gclk_late ce_q wl_hold vddp vss sg13g2_and3_2
+Xwen_and wen_raw gclk_late ce_q we_q vddp vss sg13g2_and3_1
+Xwen wen wen_raw vddp vss sg13g2_buf_4              ; 16 write-driver gates and wire
+
+* SENSE ENABLE
+* Two delay cells after the late clock cover the decoder and word-line rise plus the time a
+* 3-sigma weak cell needs for 120 mV on the bitline.
+Xread_en read_q we_q ce_q vddp vss sg13g2_nor2b_1
+Xsae_d1 sae_t1 gclk_late vddp vss sg13g2_dlygate4sd1_1
+Xsae_d2 sae_t2 sae_t1 vddp vss sg13g2_dlygate4sd1_1
+Xsae_and sae_raw sae_t2 read_q vddp vss sg13g2_and2_1
+Xsae sae sae_raw vddp vss sg13g2_buf_8              ; 16 sense amplifiers
+
+* PRECHARGE
+* Precharge stays off until the word line and write enables have fallen, to avoid a fight
+* with the write drivers at the falling edge.
+Xpre_nor pre_on gclk wlen wen vddp vss sg13g2_nor3_1
+Xpre pre_n pre_on vddp vss sg13g2_inv_4
+
+.ends control

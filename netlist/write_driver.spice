@@ -1,0 +1,15 @@
+.subckt write_driver bl blb wen d vddp vss
+
+* DATA COMPLEMENT
+Mdp d_b d vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+Mdn d_b d vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* BITLINE PULL-DOWNS
+* Each stack is about 1.5 kohm on at ss, so a 25 fF bitline falls below 0.1 V within 0.3 ns
+* and the driver's own resistance costs under 20 mV of write margin.
+Mbl_en bl wen bl_s vss sg13_lv_nmos w=1.2u l=0.13u
+Mbl_d bl_s d_b vss vss sg13_lv_nmos w=1.2u l=0.13u
+Mblb_en blb wen blb_s vss sg13_lv_nmos w=1.2u l=0.13u
+Mblb_d blb_s d vss vss sg13_lv_nmos w=1.2u l=0.13u
+
+.ends write_driver
