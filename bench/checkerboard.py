@@ -38,7 +38,7 @@ def write_deck(header, netlist, folder, inverse):
     saved += [f"v({host.cell_node(w, b)})" for w, b in cells]
     saved += [f"v({host.cell_node(w, b, 'qb')})" for w, b in cells]
     saved += [f"v(xseq.{flop}.net5)" for flop in flops]
-    lines += [".options method=gear klu reltol=1e-4", ".save " + " ".join(saved), ".control",
+    lines += [".options method=gear klu", ".save " + " ".join(saved), ".control",
               f"tran 100p {ns(stop)} {ns(stop - 1e-9)} 500p"]
     for vector in saved:
         lines.append(f"meas tran end_value find {vector} at={ns(stop)}")

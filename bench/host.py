@@ -205,9 +205,15 @@ def sleep_state(stores_one, vdd, flop_levels=None):
         for bit in range(16):
             low = "qb" if stores_one(word, bit) else "q"
             lines.append(f".ic v({cell_node(word, bit, low)})=0")
+    # Every node of a register's slave side is given, consistent with its state. Holding only
+    # the storage pair left the operating point unsolvable at ss_cold.
     for flop, level_now in (flop_levels or {}).items():
-        high = level_now > vdd / 2
-        lines.append(f".ic v(xseq.{flop}.net5)={vdd if high else 0} v(xseq.{flop}.net2)={0 if high else vdd}")
+        node = f"xseq.{flop}"
+        if level_now > vdd / 2:
+            held = {"net5": vdd, "net2": 0, "net1": 0, "net3": vdd, "net11": 0}
+        else:
+            held = {"net5": 0, "net2": vdd, "net1": vdd, "net12": 0, "net11": 0, "net3": 0}
+        lines.append(".ic " + " ".join(f"v({node}.{net})={value}" for net, value in held.items()))
     return lines
 
 

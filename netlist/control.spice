@@ -5,8 +5,15 @@
 * at wake without a runt internal edge.
 Xiso_n run iso_ao vddp vss sg13g2_inv_1
 Xgate gclk clk run vddp vss sg13g2_lgcp_1
-Xclk_reg gclk_reg gclk vddp vss sg13g2_buf_4       ; 22 register clocks
+Xclk_reg gclk_reg gclk vddp vss sg13g2_buf_2       ; address, CE and WE registers
 Xclk_time gclk_time gclk vddp vss sg13g2_buf_1
+
+* DATA CLOCK GATE
+* The data registers are clocked on writes only, which saves about half of their clock power
+* in a read and write mix. CE and WE come from the pins, settled long before the edge.
+Xwrite_en write_gate run ce we vddp vss sg13g2_and3_1
+Xgate_data gclk_write clk write_gate vddp vss sg13g2_lgcp_1
+Xclk_data gclk_data gclk_write vddp vss sg13g2_buf_4  ; 16 data register clocks
 
 * INPUT REGISTERS
 Xa0 ra0 rab0 gclk_reg a0 vddp vddp vss sg13g2_dfrbp_1
@@ -15,22 +22,22 @@ Xa2 ra2 rab2 gclk_reg a2 vddp vddp vss sg13g2_dfrbp_1
 Xa3 ra3 rab3 gclk_reg a3 vddp vddp vss sg13g2_dfrbp_1
 Xce ce_q gclk_reg ce vddp vddp vss sg13g2_dfrbpq_1
 Xwe we_q gclk_reg we vddp vddp vss sg13g2_dfrbpq_1
-Xd0 dq0 gclk_reg d0 vddp vddp vss sg13g2_dfrbpq_1
-Xd1 dq1 gclk_reg d1 vddp vddp vss sg13g2_dfrbpq_1
-Xd2 dq2 gclk_reg d2 vddp vddp vss sg13g2_dfrbpq_1
-Xd3 dq3 gclk_reg d3 vddp vddp vss sg13g2_dfrbpq_1
-Xd4 dq4 gclk_reg d4 vddp vddp vss sg13g2_dfrbpq_1
-Xd5 dq5 gclk_reg d5 vddp vddp vss sg13g2_dfrbpq_1
-Xd6 dq6 gclk_reg d6 vddp vddp vss sg13g2_dfrbpq_1
-Xd7 dq7 gclk_reg d7 vddp vddp vss sg13g2_dfrbpq_1
-Xd8 dq8 gclk_reg d8 vddp vddp vss sg13g2_dfrbpq_1
-Xd9 dq9 gclk_reg d9 vddp vddp vss sg13g2_dfrbpq_1
-Xd10 dq10 gclk_reg d10 vddp vddp vss sg13g2_dfrbpq_1
-Xd11 dq11 gclk_reg d11 vddp vddp vss sg13g2_dfrbpq_1
-Xd12 dq12 gclk_reg d12 vddp vddp vss sg13g2_dfrbpq_1
-Xd13 dq13 gclk_reg d13 vddp vddp vss sg13g2_dfrbpq_1
-Xd14 dq14 gclk_reg d14 vddp vddp vss sg13g2_dfrbpq_1
-Xd15 dq15 gclk_reg d15 vddp vddp vss sg13g2_dfrbpq_1
+Xd0 dq0 gclk_data d0 vddp vddp vss sg13g2_dfrbpq_1
+Xd1 dq1 gclk_data d1 vddp vddp vss sg13g2_dfrbpq_1
+Xd2 dq2 gclk_data d2 vddp vddp vss sg13g2_dfrbpq_1
+Xd3 dq3 gclk_data d3 vddp vddp vss sg13g2_dfrbpq_1
+Xd4 dq4 gclk_data d4 vddp vddp vss sg13g2_dfrbpq_1
+Xd5 dq5 gclk_data d5 vddp vddp vss sg13g2_dfrbpq_1
+Xd6 dq6 gclk_data d6 vddp vddp vss sg13g2_dfrbpq_1
+Xd7 dq7 gclk_data d7 vddp vddp vss sg13g2_dfrbpq_1
+Xd8 dq8 gclk_data d8 vddp vddp vss sg13g2_dfrbpq_1
+Xd9 dq9 gclk_data d9 vddp vddp vss sg13g2_dfrbpq_1
+Xd10 dq10 gclk_data d10 vddp vddp vss sg13g2_dfrbpq_1
+Xd11 dq11 gclk_data d11 vddp vddp vss sg13g2_dfrbpq_1
+Xd12 dq12 gclk_data d12 vddp vddp vss sg13g2_dfrbpq_1
+Xd13 dq13 gclk_data d13 vddp vddp vss sg13g2_dfrbpq_1
+Xd14 dq14 gclk_data d14 vddp vddp vss sg13g2_dfrbpq_1
+Xd15 dq15 gclk_data d15 vddp vddp vss sg13g2_dfrbpq_1
 
 * WORD-LINE AND WRITE ENABLES
 * The enables wait one delay cell after the clock so the address registers have settled

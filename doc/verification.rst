@@ -1,0 +1,68 @@
+Verification
+============
+
+Every figure of the macro comes from ngspice on the kit's models, run by ``signoff`` from the
+benches in ``bench/`` as configured in ``signoff/buka.toml``. Nothing is drawn yet, so every
+figure is from the schematic, with the estimated wire loads of ``netlist/buka.spice``.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - ``checkerboard``, ``checkerboard_inverse``
+     - Two transients of the whole macro with the sequencer netlist. The first resets the
+       sequencer, writes the pattern to all 16 words and enters sleep. The second starts from
+       the settled sleep state holding what the first left in every cell and sequencer
+       register, sleeps 500 ns with the clock stopped, releases, and reads all 16 words.
+     - ``errors``, ``write_wrong_bits``, ``vdda_sleep_v``, ``vdda_drift_mv``
+   * - ``address``
+     - Word k is written with k in every nibble and read on the next edge, then all words are
+       read again.
+     - ``errors``
+   * - ``read``
+     - Two words written with a pattern and its inverse, then read alternately so every Q
+       toggles. CLK to Q at 50% for every column and both values, taken as the worst.
+     - ``access_ns``, ``split_mv`` (smallest bitline split at SAE)
+   * - ``snm_read``, ``snm_hold``
+     - Two half cells in the 45-degree rotated fixture. ``buka.snm`` takes the smaller lobe
+       maximum times cos 45. The hold bench first finds VDDA from the power switch and 256
+       cells in sleep.
+     - ``snm_mv``, ``vdda_v``
+   * - ``write``
+     - Whole cell, WL and BLB at VDD, BL swept down.
+     - ``margin_mv``
+   * - ``sleep``
+     - Macro in the settled sleep state holding a checkerboard, average VDD current over
+       200 ns.
+     - ``i_sleep_na``, ``vdda_sleep_v``, ``vddp_sleep_v``
+   * - ``wake``
+     - Settled sleep state, release, first read of a word through the sequencer.
+     - ``wake_ns``, VDDP and VDDA shortfall at the first word line, Q while ISO is high
+   * - ``active``
+     - Ten cycles alternating write and read at 50 MHz, every data bit toggling.
+     - ``i_avg_ua``
+   * - ``sa_offset``
+     - Sense amplifier alone, bisection of the split at which its decision flips.
+     - ``offset_mv``, ``resolve_ns``
+   * - ``sa_resolve``
+     - Sense amplifier alone: reads of both values, a write-like disturbance, ISO and a VDDP
+       ramp.
+     - resolve and latch-to-Q times, Q levels
+   * - ``sequencer_tran``
+     - Sequencer netlist alone on transistors: entry, cancel at E1 and E2, release and reset.
+     - ``sequence_errors`` and edge-to-output delays
+
+The settled sleep state is set up by holding the low node of every cell at 0 V with ``.ic``
+during the operating point of the transient and leaving VDDA and every other node free. The
+benches check that VDDA moves by at most 10 mV over the sleep window, and a run that fails this
+exits with an error instead of printing a figure.
+
+CPU ledger
+----------
+
+CPU_LEDGER

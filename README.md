@@ -1,0 +1,72 @@
+# BUKA
+
+BUKA is a 256-bit (16 words by 16 bits) single-port 6T SRAM hard macro for the IHP SG13G2
+process, made for a wearable ECG patch. It keeps beat templates through sleep with its array
+held at a retention voltage by a diode clamp, and once awake it reads at 50 MHz with a clock to
+output time well inside 5 ns. Every block is a hand-written ngspice subcircuit on the kit's
+`sg13_lv` devices, and a SystemVerilog sequencer drives its sleep and wake sequence.
+
+```
+            A[3:0] CE WE D[15:0] CLK                  SLEEP  ISO   (from buka_sequencer)
+                 |    |     |     |                      |     |
+          +------v----v-----v-----v----+         +-------v-----v------+
+          | control                    |         | power_switch       |
+          | clock gate on ISO, input   |         | periphery header   |--- VDDP
+          | registers, WLEN, WEN, SAE, |         | array switch       |--- VDDA
+          | PRE_N                      |         | retention clamp    |
+          +---+-------------+----------+         +--------------------+
+              | RA, WLEN    | PRE_N WEN SAE DQ
+     +--------v-----+  +----v-------------------------------------------+
+     | row_decoder  |  | column x16                                     |
+     | 2x 2-to-4    |  |   16 bitcells on BL/BLB (VDDA)                 |
+     | predecoders, |WL|   precharge and equalize                       |
+     | 16 NAND2 and |=>|   write_driver                                 |
+     | WL drivers,  |  |   sense_amp: isolation, latch, output latch,   |--> Q[15:0]
+     | ISO pulldown |  |   Q = NOR(latch, ISO)                          |
+     +--------------+  +------------------------------------------------+
+```
+
+## Results
+
+All figures below come from the schematic (no block is drawn yet) with the kit's models,
+simulated by `signoff`. The run that gave each figure is named beside it.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`
+with their figures or reasons.
+
+## Getting started
+
+The project needs ngspice 45, Yosys with `read_slang`, Python 3 and the IHP SG13G2 kit under
+`$PDK_ROOT`, and the installed sign-off command `signoff`, which judges every figure against the
+specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
+of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make main     # builds the netlists and runs the checkerboard at tt, printing its errors
+.ci/run       # the test command: pytest, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib) into
+`build/venv`, calls `make check`, prints `signoff/pending` and exits non-zero on `SIGNOFF FAIL`
+or `SIGNOFF ERROR`. Single benches run as `make BENCH CORNER=ss_cold`, which calls
+`signoff sim signoff/buka.toml BENCH --corner ss_cold`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `netlist/` | One subcircuit a file. `row_decoder.spice` is typed out by `scripts/row_decoder.py` and `buka_sequencer.spice` by `scripts/sequencer_spice.py` from the Yosys netlist |
+| `rtl/buka_sequencer.sv` | Sleep and wake sequencer |
+| `bench/` | ngspice decks and command benches. `read.sp`, `active.sp` and `address.sp` are typed out by `scripts/make_benches.py` |
+| `buka/snm.py` | SNM from a 45-degree rotated butterfly |
+| `tests/` | pytest tests with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | Configuration, the locked limits and the pending list |
+| `doc/` | Design review, verification notes with the CPU ledger, and design failures |
+
+The sequencer runs in the transistor benches as its Yosys netlist of `sg13g2` standard cells,
+simulated from the kit's SPICE on its own supply (`vdd_seq`), so its current stays out of the
+macro's. The d_cosim fallback is not used.
