@@ -3,6 +3,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from host import BenchError, ngspice, printed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 WORDS = 16
 BITS = 16
@@ -92,34 +95,6 @@ wrdata butterfly.txt v1 v2
 .endc
 .end
 """
-
-
-class BenchError(Exception):
-    pass
-
-
-def ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-
-    # ngspice often exits 0 after an error in batch mode, so its log is read too.
-    if result.returncode != 0 or "Error" in log or "error:" in log:
-        raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    if "transient op" in log.lower() or "gmin stepping failed" in log.lower():
-        raise BenchError(f"{name}: operating point did not converge, see {name}.log")
-    return log
-
-
-def printed(log, name):
-    for line in log.splitlines():
-        left, _, right = line.partition("=")
-        if left.strip() == name:
-            return float(right)
-    raise BenchError(f"{name} was not printed")
 
 
 def retention_voltage(folder, header, netlist, vdd):

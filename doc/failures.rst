@@ -20,13 +20,22 @@ voltage, pulled VDDA to the guess through the on pull-up, so the "settled" VDDA 
 guess (0.900 V at tt against 0.939 V when free). Only the low node is held now, where the
 forcing source carries no current. A plain ``op`` ignores ``.ic`` as well, which first hid this.
 
-Time step too small after a quiet clock
----------------------------------------
+Time step too small as VDDP ramps at wake
+-----------------------------------------
 
-The wake and checkerboard runs stopped 2.9 ns after the first clock edge that followed 100 ns
-or more with the clock held low ("trouble with node xseq.xn10.net12", a register of the
-sequencer). With ``reltol=1e-4`` beside ``method=gear`` both runs complete. The decks that carry
-the sequencer set it.
+The wake and checkerboard runs stopped 2 to 5 ns after the edge that samples the release,
+while VDDP ramps up and every latch on it resolves ("trouble with node xseq.xn10.net12").
+Neither the trapezoidal method, ``rshunt`` nor a soft-start header removed it, and the soft start made the awake decks fail the same way at their first clock edge, so it was taken out again. With
+``reltol=1e-4`` beside ``method=gear`` the runs complete, so the decks that wake the macro set it
+and accept about twice the CPU time. A maximum step of 1 ns gave the same failure on the input
+nodes of the awake decks, which keep 500 ps.
+
+Sequencer registers in the sleep state
+--------------------------------------
+
+Holding only the storage pair of each sequencer register by ``.ic`` left the operating point
+of the sleep state unsolvable at ss_cold. Every node of the slave side is now given, consistent
+with the stored value, and the operating point converges at every corner run so far.
 
 Slow whole-macro transients
 ---------------------------
@@ -42,3 +51,59 @@ Kit devices called as M in decks
 A clamp probe in a deck called ``sg13_lv_pmos`` with an M line and ngspice found no model,
 because the kit device is a subcircuit. signoff rewrites M lines only in the listed leaf blocks,
 so decks and levels above them call the kit devices with X lines.
+
+Cell ratio weaker than drawn
+----------------------------
+
+With a 0.30 um pull-down against a 0.15 um access device the read SNM row passed, but the
+planted fault that swaps the two widths passed as well (51 mV at ff_hot against the 50 mV
+limit). The kit's NMOS carries more current per um when narrow (about 425 uA/um at 0.15 um
+against 285 uA/um at 0.30 um), so the drawn ratio of 2 was only about 1.3 in current. The
+pull-down is 0.45 um now: the read SNM at ff_hot rose from 91 to 124 mV (mean less 3 sigma)
+and the swapped cell falls to 18 mV.
+
+Sleep current near its limit
+----------------------------
+
+The wider pull-down raised the array leakage and the sleep current at ff_hot reached 196 nA
+against 200 nA. The clamp was lengthened from 1 um to 3 um, which lowers VDDA at ff_hot from
+0.975 V to 0.898 V, and the header from 0.35 um to 0.5 um. The sleep current is 185 nA. The
+hold SNM at fs_hot, where VDDA is lowest (0.645 V), still has over 200 mV.
+
+Active current over its limit
+-----------------------------
+
+The first cut drew 156 uA at tt against 150 uA. Two changes brought it to 143 uA. A read now
+drops its word line once SAE has fired, so the bitline swings by about the sensed split, and
+the 16 data registers are clocked on writes only through a second latch clock gate.
+
+Slow output latch and a read-dependent offset
+---------------------------------------------
+
+The sense amplifier's output latch was first pulled up only through its weak holding device,
+so latch to Q for a read 0 took 0.63 ns at tt and 1.08 V. Pull-ups gated straight from the
+sense nodes then loaded those nodes by the stored value and shifted the offset by about 1.4 mV
+with the last read. The pull-ups are now driven through a second inverter on each side and
+gated by the SAE complement.
+
+Sense node dip at ff_hot
+------------------------
+
+Widening the input pair or the tail for a lower offset made the winning sense node dip to
+0.5 V and glitched its inverter to 0.5 V at ff_hot. The pair is 4/0.26 um with a 2/0.26 um PMOS
+pair and a 2 um tail, which gives an offset sigma near 6.5 mV without the glitch.
+
+Node above VDDP at ISO
+----------------------
+
+With the ISO PMOS of the Q stage next to Q, the node between the two PMOS rose to 1.21 V at a
+1.08 V supply when ISO rose, and then drew displacement current from ISO while it relaxed. The
+ISO PMOS now sits on the VDDP side.
+
+Metastable cells in the hold bench
+----------------------------------
+
+The first operating point of the 256-cell array on the clamp left every cell at about 0.24 V
+and VDDA at 0.50 V. With ``.ic`` guesses alone, every fs_hot sample lost its data. The hold
+bench now gives VDDA a ``.nodeset`` beside the cell guesses, and checks that all 256 cells kept
+their data before it runs the butterfly.

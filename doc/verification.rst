@@ -65,4 +65,62 @@ exits with an error instead of printing a figure.
 CPU ledger
 ----------
 
-CPU_LEDGER
+CPU time of one run on one core, measured on this machine by ``/usr/bin/time`` around
+``signoff sim`` or from the run's own log. The plan gives each function transient 8 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU time of one run
+     - Measured at
+   * - ``checkerboard``, ``checkerboard_inverse``
+     - 10
+     - 14 to 15 minutes (write run 4 to 5, sleep and read run about 10)
+     - ss_cold, fs_hot
+   * - ``address``
+     - 5
+     - 10 minutes
+     - tt
+   * - ``read``
+     - 10
+     - 2 minutes
+     - tt and ss_cold, each at -10 C and 70 C
+   * - ``wake``
+     - 5
+     - 2 to 2.3 minutes
+     - tt, ss_cold
+   * - ``active``
+     - 1
+     - 3.4 minutes
+     - tt
+   * - ``sleep``
+     - 5
+     - 16 s
+     - ff_hot
+   * - ``snm_hold``
+     - 150
+     - 3.5 to 4.7 s a sample
+     - every corner
+   * - ``sa_offset``
+     - 150
+     - 2.8 to 3.0 s a sample
+     - every corner
+   * - ``snm_read``, ``write``
+     - 150 each
+     - 0.3 s and 0.2 s a sample
+     - every corner
+   * - ``sa_resolve``
+     - 5
+     - 7 s
+     - tt
+   * - ``sequencer_tran``
+     - 5
+     - 20 s
+     - tt
+
+The second run of each checkerboard is over its 8-minute budget. It needs ``reltol=1e-4``
+to get through the VDDP ramp at wake (see the design failures), which about doubles its time
+points. The whole of CI adds up to about 260 CPU-minutes, which is over the 25 minutes that the
+plan allows on 8 cores. Both are listed in ``signoff/pending``.

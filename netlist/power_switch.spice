@@ -4,7 +4,7 @@
 Msl1p sleep_b sleep vdd vdd sg13_lv_pmos w=0.3u l=0.35u   ; long so its off-current in sleep stays near 0.1 nA
 Msl1n sleep_b sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
 Msl2p gate sleep_b vdd vdd sg13_lv_pmos w=2u l=0.35u      ; turns the header off within a few ns, speed not needed
-Msl2n gate sleep_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; soft start, the header gate falls in about 2 ns so VDDP ramps without a current spike
+Msl2n gate sleep_b vss vss sg13_lv_nmos w=2u l=0.13u      ; pulls about 0.4 pF of header gate low in 0.3 ns at wake
 
 * PERIPHERY HEADER
 Mhead vddp gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16   ; long against off-current at ff 70 C, about 150 ohm on at ss
