@@ -38,7 +38,7 @@ def write_deck(header, netlist, folder, inverse):
     saved += [f"v({host.cell_node(w, b)})" for w, b in cells]
     saved += [f"v({host.cell_node(w, b, 'qb')})" for w, b in cells]
     saved += [f"v(xseq.{flop}.net5)" for flop in flops]
-    lines += [".options method=gear klu", ".save " + " ".join(saved), ".control",
+    lines += [".options method=gear klu vntol=1e-7 itl1=1000", ".save " + " ".join(saved), ".control",
               f"tran 100p {ns(stop)} {ns(stop - 1e-9)} 500p"]
     for vector in saved:
         lines.append(f"meas tran end_value find {vector} at={ns(stop)}")
@@ -72,8 +72,8 @@ def sleep_deck(header, netlist, folder, inverse, state):
     lines += host.sleep_state(stores_one, vdd, flop_levels)
 
     saved = ["v(vdd)", "v(xmem.vdda)", "v(ready)", "v(iso)", "v(sleep)"] + [f"v(q{i})" for i in range(16)]
-    lines += ["", ".options method=gear klu reltol=1e-4", ".save " + " ".join(saved), ".control",
-              f"tran 100p {ns(stop)} 0 500p",
+    lines += ["", ".options method=gear klu reltol=1e-4 itl1=1000", ".save " + " ".join(saved), ".control",
+              f"tran 100p {ns(stop)} 0 200p",
               "meas tran supply find v(vdd) at=1n", "let half = supply/2",
               "meas tran vdda_start find v(xmem.vdda) at=10n",
               f"meas tran vdda_end find v(xmem.vdda) at={ns(release_edge - 10e-9)}",

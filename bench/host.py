@@ -43,11 +43,11 @@ def pwl(steps):
     return "pwl(" + " ".join(points) + ")"
 
 
-def source(name, steps, node=None):
+def source(name, steps, node=None, wire=None):
     """A host driver: PWL source, source resistance and the pin's wire."""
     node = node or name
     return [f"v{name} {name}_src 0 {pwl(steps)}", f"r{name} {name}_src {node} {R_SOURCE}",
-            f"c{name} {node} 0 {C_WIRE}"]
+            f"c{name} {node} 0 {wire or C_WIRE}"]
 
 
 def host_sources(cycles, first=FIRST_EDGE):
@@ -180,7 +180,7 @@ def sequencer_sleep_state(folder, header, netlist):
     lines = ["sequencer alone from reset into sleep", *project_includes(header, netlist, folder), "",
              *sequencer(), *source("rst_n", [(0.0, "0"), (5e-9, "{vdd}")]),
              *source("sleep_req", [(0.0, "0"), (request, "{vdd}")]), *clock(), "",
-             ".options method=gear klu reltol=1e-4",
+             ".options method=gear klu reltol=1e-4 itl1=1000",
              ".save v(sleep) v(iso) v(ready) " + " ".join(f"v(xseq.{f}.net5)" for f in flops),
              ".control", f"tran 50p {ns(stop)} 0 200p"]
     for vector in ["v(sleep)", "v(iso)", "v(ready)"] + [f"v(xseq.{f}.net5)" for f in flops]:

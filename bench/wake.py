@@ -30,7 +30,7 @@ def deck(header, netlist, folder, vdd, flops):
              *host.macro(), ""]
     lines += host.sleep_state(lambda word, bit: (host.checkerboard(word) >> bit) & 1, vdd, flops)
 
-    control = [f"tran 100p {ns(stop)} 0 500p", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
+    control = [f"tran 100p {ns(stop)} 0 200p", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
                f"meas tran t_release when v(sleep_req)=half fall=1 td={ns(RELEASE_EDGE)}",
                f"meas tran vddp_read find v(xmem.vddp) at={ns(first_read)}",
                f"meas tran vdda_read find v(xmem.vdda) at={ns(first_read)}",
@@ -54,7 +54,7 @@ def deck(header, netlist, folder, vdd, flops):
                 'echo "wrong_bits = $&wrong"']
     control = host.settle_check(control, 10e-9, RELEASE_EDGE - 5e-9)
     saved = ["v(vdd)", "v(sleep_req)", "v(ready)", "v(xmem.vdda)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
-    lines += ["", ".options method=gear klu reltol=1e-4", ".save " + " ".join(saved), ".control", *control,
+    lines += ["", ".options method=gear klu reltol=1e-4 itl1=1000", ".save " + " ".join(saved), ".control", *control,
               ".endc", ".end", ""]
     return "\n".join(lines)
 

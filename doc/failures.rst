@@ -20,15 +20,22 @@ voltage, pulled VDDA to the guess through the on pull-up, so the "settled" VDDA 
 guess (0.900 V at tt against 0.939 V when free). Only the low node is held now, where the
 forcing source carries no current. A plain ``op`` ignores ``.ic`` as well, which first hid this.
 
-Time step too small as VDDP ramps at wake
------------------------------------------
+Time step too small in the whole-macro runs
+-------------------------------------------
 
-The wake and checkerboard runs stopped 2 to 5 ns after the edge that samples the release,
-while VDDP ramps up and every latch on it resolves ("trouble with node xseq.xn10.net12").
-Neither the trapezoidal method, ``rshunt`` nor a soft-start header removed it, and the soft start made the awake decks fail the same way at their first clock edge, so it was taken out again. With
-``reltol=1e-4`` beside ``method=gear`` the runs complete, so the decks that wake the macro set it
-and accept about twice the CPU time. A maximum step of 1 ns gave the same failure on the input
-nodes of the awake decks, which keep 500 ps.
+The first CI run lost most function runs to "timestep too small", always at a register of the
+sequencer (``xseq.xn10.net12``): in the write run a few ns after the reset, in the wake and
+second checkerboard run while VDDP ramps up after the release, and at ss_cold already in the
+operating point. The same decks passed or failed from one set of options to the next, so
+each run now carries what was shown to get through at tt and ss_cold. The write run uses
+``vntol=1e-7`` and ``itl1=1000``. The wake and the second checkerboard run use ``reltol=1e-4``,
+``itl1=1000`` and a 200 ps maximum step, which costs CPU time (see the ledger). The trapezoidal
+method, ``rshunt`` and a soft-start header did not help, and ``rshunt`` was ruled out anyway
+because its 1 pA a node is more than the whole array leaks at ss_cold.
+
+The awake decks (read, address, active) stalled in the same way on the SLEEP pin, a node that
+only drives two gates and had 10 fF of wire. Those static control lines are now taken as
+100 fF, which is closer to their length anyway.
 
 Sequencer registers in the sleep state
 --------------------------------------

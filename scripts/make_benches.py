@@ -14,8 +14,10 @@ PATTERN = 0xA5C3
 
 
 def awake():
+    # SLEEP and ISO are static here. Their long lines to the sequencer are taken as 100 fF, which
+    # also keeps ngspice from stalling on these gate-only nodes with a 10 fF pin load.
     return ["* SUPPLY AND SLEEP CONTROLS", "vdd vdd 0 {vdd}",
-            *host.source("sleep", [(0.0, "0")]), *host.source("iso", [(0.0, "0")])]
+            *host.source("sleep", [(0.0, "0")], wire="100f"), *host.source("iso", [(0.0, "0")], wire="100f")]
 
 
 def deck(title, cycles, saved, stop, max_step, control):
