@@ -77,8 +77,8 @@ CPU time of one run on one core, measured on this machine by ``/usr/bin/time`` a
      - Measured at
    * - ``checkerboard``, ``checkerboard_inverse``
      - 10
-     - 14 to 15 minutes (write run 4 to 5, sleep and read run about 10)
-     - ss_cold, fs_hot
+     - about 20 minutes (write run 5, sleep and read run about 15)
+     - every corner, CI run
    * - ``address``
      - 5
      - 10 minutes
@@ -120,7 +120,8 @@ CPU time of one run on one core, measured on this machine by ``/usr/bin/time`` a
      - 20 s
      - tt
 
-The second run of each checkerboard is over its 8-minute budget. It needs ``reltol=1e-4``
-to get through the VDDP ramp at wake (see the design failures), which about doubles its time
-points. The whole of CI adds up to about 260 CPU-minutes, which is over the 25 minutes that the
-plan allows on 8 cores. Both are listed in ``signoff/pending``.
+The second run of each checkerboard is over its 8-minute budget. It needs ``reltol=1e-4`` and a
+200 ps maximum step to get through the wake (see the design failures). The whole CI run took
+40.5 minutes and 281 CPU-minutes on 8 cores, over the 25 minutes that the plan allows. Both are
+listed in ``signoff/pending``. The times of the checkerboard are taken from the file times of the
+CI run, the others from ``/usr/bin/time`` around single runs with the earlier solver options.

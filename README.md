@@ -29,24 +29,30 @@ output time well inside 5 ns. Every block is a hand-written ngspice subcircuit o
 ## Results
 
 All figures below come from the schematic (no block is drawn yet) with the kit's models,
-simulated by `signoff`. The run that gave each figure is named beside it.
+simulated by `signoff`.
 
-| Row | Limit | Result | Corner | Run |
-|---|---|---|---|---|
-| Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits | ss_cold | `signoff sim signoff/buka.toml checkerboard --corner ss_cold` |
-| Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits | fs_hot | `signoff sim signoff/buka.toml checkerboard_inverse --corner fs_hot` |
-| Address pattern (project row) | 0 bits | 0 bits | tt | `signoff sim signoff/buka.toml address --corner tt` |
-| Read access, CLK to Q, 1.08 V | at most 5 ns | 1.91 ns | ss_cold, -10 C | `signoff sim signoff/buka.toml read --corner ss_cold` |
-| Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV | 124 mV | ff_hot | `signoff sim signoff/buka.toml snm_read --corner ff_hot --samples 30` |
-| Hold SNM at retention, mean less 3 sigma | at least 80 mV | about 225 mV (lowest sample 234 mV, VDDA 0.645 V) | fs_hot | `signoff sim signoff/buka.toml snm_hold --corner fs_hot` |
-| Sleep current | at most 200 nA | 185 nA | ff_hot | `signoff sim signoff/buka.toml sleep --corner ff_hot` |
-| Wake-up, release to first correct read | at most 100 ns | 81.4 ns | ss_cold | `signoff sim signoff/buka.toml wake --corner ss_cold` |
-| Active current, alternating read and write, 50 MHz | at most 150 uA | 143 uA | tt | `signoff sim signoff/buka.toml active --corner tt` |
-| Sense-amplifier offset sigma (project row) | at most 12 mV | 6.56 mV | fs_hot | `signoff sim signoff/buka.toml sa_offset --corner fs_hot --samples 30` |
+Figures are the worst over the corners, from the CI run (`.ci/run`, that is
+`signoff run signoff/buka.toml`) of this version of the design on a clean clone.
 
-The write margin, stretch rows and every corner of every row are printed by the CI run
-(`signoff run signoff/buka.toml`), which is the run that signs off. The sleep current misses
-its stretch row (80 nA), as the review of the plan predicted for this array.
+| Row | Limit | Result | Worst corner |
+|---|---|---|---|
+| Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits | every corner |
+| Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits | every corner |
+| Address pattern (project row) | 0 bits | 0 bits at ff_hot, fs_hot, sf_cold; tt and ss_cold stopped in ngspice | see `signoff/pending` |
+| Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 1.90 ns | ss_cold, -10 C |
+| Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV | 124 mV | ff_hot |
+| Hold SNM at retention, mean less 3 sigma | at least 80 mV | 227 mV | fs_hot (VDDA 0.645 V) |
+| Write margin, mean less 3 sigma, 1.08 V | at least 250 mV | 268 mV | ss_cold |
+| Sleep current | at most 200 nA (stretch 80 nA) | 185 nA | ff_hot |
+| Wake-up, release to first correct read | at most 100 ns | 81.4 ns | ss_cold |
+| Active current, alternating read and write, 50 MHz | at most 150 uA | 143 uA | tt |
+| Sense-amplifier offset sigma (project row) | at most 12 mV | 6.56 mV | fs_hot |
+| Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner |
+
+The sleep current misses its stretch row, as the review of the plan predicted for this array.
+The read SNM butterfly at tt and 1.08 V (`signoff sim signoff/buka.toml snm_read --corner tt
+--samples 0 --at vdd=1.08`, schematic) is plotted in `doc/snm_read_tt.png` by
+`scripts/plot_butterfly.py`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`
 with their figures or reasons.
