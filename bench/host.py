@@ -76,9 +76,10 @@ def clock(first=FIRST_EDGE):
 def macro():
     pins = "clk ce we a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(16)) + " "
     pins += " ".join(f"q{i}" for i in range(16))
-    lines = ["* MACRO", f"xmem {pins} sleep iso vdd 0 buka", "", "* OUTPUT LOADS"]
+    lines = ["* MACRO", f"xmem {pins} sleep iso vdd 0 buka", "",
+             "* OUTPUT LOADS ON THEIR OWN SUPPLY", "vload vdd_load 0 {vdd}"]
     for i in range(16):
-        lines.append(f"xload{i} qload{i} q{i} vdd 0 sg13g2_inv_1")
+        lines.append(f"xload{i} qload{i} q{i} vdd_load 0 sg13g2_inv_1")
         lines.append(f"cq{i} q{i} 0 20f")
     return lines
 

@@ -3,7 +3,7 @@
 * CLOCK GATE
 * The kit's latch gate samples ISO only while CLK is low, so ISO can change in the high phase
 * at wake without a runt internal edge.
-Xiso_n run iso_ao vddp vss sg13g2_inv_1
+Xiso_n run iso_ao vddp vss sg13g2_inv_2             ; gate latches, CE and WE resets, three enables
 Xgate gclk clk run vddp vss sg13g2_lgcp_1
 Xclk_reg gclk_reg gclk vddp vss sg13g2_buf_2       ; address, CE and WE registers
 Xclk_time gclk_time gclk vddp vss sg13g2_buf_1
@@ -20,8 +20,10 @@ Xa0 ra0 rab0 gclk_reg a0 vddp vddp vss sg13g2_dfrbp_1
 Xa1 ra1 rab1 gclk_reg a1 vddp vddp vss sg13g2_dfrbp_1
 Xa2 ra2 rab2 gclk_reg a2 vddp vddp vss sg13g2_dfrbp_1
 Xa3 ra3 rab3 gclk_reg a3 vddp vddp vss sg13g2_dfrbp_1
-Xce ce_q gclk_reg ce vddp vddp vss sg13g2_dfrbpq_1
-Xwe we_q gclk_reg we vddp vddp vss sg13g2_dfrbpq_1
+* CE and WE are cleared by run, so whatever state VDDP's ramp leaves in the registers and
+* the clock gates at wake, no access can start while ISO is high.
+Xce ce_q gclk_reg ce run vddp vss sg13g2_dfrbpq_1
+Xwe we_q gclk_reg we run vddp vss sg13g2_dfrbpq_1
 Xd0 dq0 gclk_data d0 vddp vddp vss sg13g2_dfrbpq_1
 Xd1 dq1 gclk_data d1 vddp vddp vss sg13g2_dfrbpq_1
 Xd2 dq2 gclk_data d2 vddp vddp vss sg13g2_dfrbpq_1
@@ -45,8 +47,8 @@ Xd15 dq15 gclk_data d15 vddp vddp vss sg13g2_dfrbpq_1
 * the bitline swing near the sensed split instead of the full supply.
 Xsettle gclk_late gclk_time vddp vss sg13g2_dlygate4sd1_1
 Xwl_hold wl_hold sae_t2 read_q vddp vss sg13g2_nand2_1
-Xwlen wlen gclk_late ce_q wl_hold vddp vss sg13g2_and3_2
-Xwen_and wen_raw gclk_late ce_q we_q vddp vss sg13g2_and3_1
+Xwlen wlen gclk_late ce_q wl_hold run vddp vss sg13g2_and4_2
+Xwen_and wen_raw gclk_late ce_q we_q run vddp vss sg13g2_and4_1
 Xwen wen wen_raw vddp vss sg13g2_buf_4              ; 16 write-driver gates and wire
 
 * SENSE ENABLE
@@ -55,7 +57,7 @@ Xwen wen wen_raw vddp vss sg13g2_buf_4              ; 16 write-driver gates and 
 Xread_en read_q we_q ce_q vddp vss sg13g2_nor2b_1
 Xsae_d1 sae_t1 gclk_late vddp vss sg13g2_dlygate4sd1_1
 Xsae_d2 sae_t2 sae_t1 vddp vss sg13g2_dlygate4sd1_1
-Xsae_and sae_raw sae_t2 read_q vddp vss sg13g2_and2_1
+Xsae_and sae_raw sae_t2 read_q run vddp vss sg13g2_and3_1
 Xsae sae sae_raw vddp vss sg13g2_buf_8              ; 16 sense amplifiers
 
 * PRECHARGE
