@@ -1,6 +1,6 @@
 CONFIG := signoff/buka.toml
 CORNER ?= tt
-BENCHES := checkerboard checkerboard_inverse address read snm_read snm_hold write sleep wake active sa_offset
+BENCHES := checkerboard checkerboard_inverse address read snm_read snm_hold write sleep wake wake_forced active sa_offset
 
 VENV := build/venv
 PYTHON_PACKAGES := numpy scipy pytest matplotlib
@@ -10,6 +10,7 @@ PYTHON_PACKAGES := numpy scipy pytest matplotlib
 all: netlists benches
 
 include mk/sequencer.mk
+include mk/crossings.mk
 
 netlists: netlist/row_decoder.spice netlist/buka_sequencer.spice
 

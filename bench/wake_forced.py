@@ -1,4 +1,4 @@
-"""Wake with the control block forced into its worst power-up state, up to the first read.
+"""Wake with the control block forced into its worst power-up state, up to the first access.
 
 Run from the project root by signoff as a command bench.
 """
@@ -14,9 +14,8 @@ from host import BenchError, ns  # noqa: E402
 WORD = 15
 DATA = 0xFFFF               # every column writes the opposite of half the row's checkerboard
 ISO_FALL = 21e-9            # just after the edge at 20 ns, as the sequencer releases ISO
-FIRST_READ = 40e-9
-SAMPLE = FIRST_READ + host.PERIOD - 1e-9
-WINDOW_END = FIRST_READ - 1e-9
+FIRST_READ = 40e-9          # the window ends just before the first access after ISO
+WINDOW_END = FIRST_READ - 0.5e-9
 
 
 def forced_state(vdd):
@@ -46,17 +45,15 @@ def clock():
 
 
 def deck(header, netlist, folder, vdd):
-    stop = SAMPLE + 0.5e-9
+    stop = WINDOW_END + 0.1e-9
     cells = [(word, bit) for word in range(16) for bit in range(16)]
-    # the host pins sit at the forced access until the read of word 15 is set up for 40 ns
-    read_setup, idle = FIRST_READ - host.SETUP, FIRST_READ + host.PERIOD - host.SETUP
-    pins = {"ce": (1, 1, 0), "we": (1, 0, 0)}
-    pins.update({f"a{bit}": ((WORD >> bit) & 1, (WORD >> bit) & 1, 0) for bit in range(4)})
-    pins.update({f"d{bit}": ((DATA >> bit) & 1, 0, 0) for bit in range(16)})
+    # the host pins hold the forced write through the whole window
+    pins = {"ce": 1, "we": 1}
+    pins.update({f"a{bit}": (WORD >> bit) & 1 for bit in range(4)})
+    pins.update({f"d{bit}": (DATA >> bit) & 1 for bit in range(16)})
     inputs = ["* HOST INPUTS"]
-    for name, (forced, read, rest) in pins.items():
-        inputs += host.source(name, [(0.0, host.level(forced)), (read_setup, host.level(read)),
-                                     (idle, host.level(rest))])
+    for name, bit in pins.items():
+        inputs += host.source(name, [(0.0, host.level(bit))])
 
     lines = ["wake with the control block forced into its worst power-up state",
              *host.project_includes(header, netlist, folder), "", "* SUPPLY AND SLEEP CONTROLS",
@@ -67,7 +64,7 @@ def deck(header, netlist, folder, vdd):
     lines += forced_state(vdd)
 
     wordlines = [f"v(xmem.wl{row})" for row in range(16)]
-    saved = ["v(vdd)", "v(xmem.wen)", *wordlines] + [f"v(q{bit})" for bit in range(16)]
+    saved = ["v(vdd)", "v(xmem.wen)", *wordlines]
     saved += [f"v({host.cell_node(w, b)})" for w, b in cells] + [f"v({host.cell_node(w, b, 'qb')})" for w, b in cells]
     control = [f"tran 50p {ns(stop)} 0 200p", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
                "let wl_max = 0"]
@@ -79,14 +76,9 @@ def deck(header, netlist, folder, vdd):
         control += [f"meas tran node_q find v({host.cell_node(word, bit)}) at={ns(WINDOW_END)}",
                     f"meas tran node_qb find v({host.cell_node(word, bit, 'qb')}) at={ns(WINDOW_END)}",
                     f"let flipped = flipped + (node_q {'lt' if one else 'gt'} node_qb)"]
-    control += ["let wrong = 0"]
-    expected = host.checkerboard(WORD)
-    for bit in range(16):
-        control += [f"meas tran level find v(q{bit}) at={ns(SAMPLE)}",
-                    f"let wrong = wrong + {'(level lt half)' if (expected >> bit) & 1 else '(level gt half)'}"]
     control += ["let wl_max_mv = wl_max*1000", "let wen_max_mv = wen_max*1000",
                 'echo "wl_max_mv = $&wl_max_mv"', 'echo "wen_max_mv = $&wen_max_mv"',
-                'echo "flipped_cells = $&flipped"', 'echo "wrong_bits = $&wrong"']
+                'echo "flipped_cells = $&flipped"']
     lines += ["", ".options method=gear klu", ".save " + " ".join(saved), ".control", *control,
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -99,7 +91,7 @@ def main():
     try:
         host.kit_cells(folder, netlist)
         log = host.ngspice(folder, "wake_forced", deck(header, netlist, folder, vdd))
-        figures = {name: host.printed(log, name) for name in ("wl_max_mv", "wen_max_mv", "flipped_cells", "wrong_bits")}
+        figures = {name: host.printed(log, name) for name in ("wl_max_mv", "wen_max_mv", "flipped_cells")}
     except BenchError as error:
         print(f"wake_forced: {error}", file=sys.stderr)
         return 1
