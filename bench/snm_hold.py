@@ -15,9 +15,8 @@ def stores_one(word, bit):
     return (word + bit) % 2 == 0
 
 
-def sleep_deck(header, netlist, vdd):
+def sleep_deck(header, netlist):
     cells = [(word, bit) for word in range(WORDS) for bit in range(BITS)]
-    high = vdd - 0.3  # near the retention voltage, so the operating point starts close
 
     lines = [
         "Array on the retention clamp in sleep, checkerboard",
@@ -45,17 +44,20 @@ def sleep_deck(header, netlist, vdd):
     ]
     lines += [f"xcell_{word}_{bit} bl blb wl vdda 0 bitcell" for word, bit in cells]
 
-    # VDDA is held by a .nodeset in the first pass, and every latch node starts
-    # from an .ic guess. Without them the cells settle metastable near half VDDA.
-    # A .nodeset on all 512 cell nodes would cost about 2.5 s more a sample, so
-    # the data is checked after the operating point instead.
-    lines += ["", f".nodeset v(vdda)={high:.4f}"]
+    # A plain op ignores .ic, so the cells came up in whatever state the solver found, often
+    # metastable once VDDA is low. The operating point of a transient holds the low node of
+    # every cell at 0 V by .ic and leaves VDDA and every high node free.
+    lines.append("")
     for word, bit in cells:
-        q, qb = (high, 0) if stores_one(word, bit) else (0, high)
-        lines.append(f".ic v(xcell_{word}_{bit}.q)={q:.4f} v(xcell_{word}_{bit}.qb)={qb:.4f}")
+        low = "qb" if stores_one(word, bit) else "q"
+        lines.append(f".ic v(xcell_{word}_{bit}.{low})=0")
 
-    lines += ["", ".control", "op", "print v(vdda)"]
-    lines += [f"print v(xcell_{word}_{bit}.q) v(xcell_{word}_{bit}.qb)" for word, bit in cells]
+    lines += ["", ".options klu", ".control", "tran 1n 2n 0 1n", "let last = length(time) - 1",
+              "let vdda_start = v(vdda)[0]", 'echo "vdda_start = $&vdda_start"']
+    for word, bit in cells:
+        for side in ("q", "qb"):
+            name = f"xcell_{word}_{bit}_{side}"
+            lines += [f"let {name} = v(xcell_{word}_{bit}.{side})[last]", f'echo "{name} = $&{name}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -97,15 +99,15 @@ wrdata butterfly.txt v1 v2
 """
 
 
-def retention_voltage(folder, header, netlist, vdd):
-    log = ngspice(folder, "sleep", sleep_deck(header, netlist, vdd))
-    vdda = printed(log, "v(vdda)")
+def retention_voltage(folder, header, netlist):
+    log = ngspice(folder, "sleep", sleep_deck(header, netlist))
+    vdda = printed(log, "vdda_start")
 
     lost = []
     for word in range(WORDS):
         for bit in range(BITS):
-            q = printed(log, f"v(xcell_{word}_{bit}.q)")
-            qb = printed(log, f"v(xcell_{word}_{bit}.qb)")
+            q = printed(log, f"xcell_{word}_{bit}_q")
+            qb = printed(log, f"xcell_{word}_{bit}_qb")
             held = q - qb if stores_one(word, bit) else qb - q
             if held < vdda / 2:
                 lost.append((word, bit))
@@ -119,10 +121,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        vdda = retention_voltage(folder, header, netlist, vdd)
+        vdda = retention_voltage(folder, header, netlist)
         ngspice(folder, "butterfly", butterfly_deck(header, netlist, vdda))
     except BenchError as error:
         print(f"snm_hold: {error}", file=sys.stderr)
