@@ -30,13 +30,17 @@ xload q_load q vdd 0 sg13g2_inv_1
 .nodeset v(xsa.hold)=0 v(xsa.hold_b)={vdd}
 
 .control
-save v(sae) v(xsa.sn) v(xsa.snb)
+save v(sae) v(vddp) v(xsa.sn) v(xsa.snb)
 
 * BISECTION
 * Twelve halvings of the 200 mV bracket leave 0.05 mV. The decision is read from the sense
-* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step.
+* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step. A latch
+* that never regenerates still gives a sign there, so every step must also leave its sense
+* nodes at least half the supply apart, and the smallest gap over the steps is printed.
 set low = -0.1
 set high = 0.1
+set smallest = 10
+set supply = 0
 repeat 12
   let middle = ($low + $high)/2
   set dv_try = "$&middle"
@@ -45,6 +49,12 @@ repeat 12
   tran 5p 2n
   let last = length(v(xsa.sn)) - 1
   let decision = v(xsa.sn)[last] - v(xsa.snb)[last]
+  let apart = abs(decision)
+  if apart < $smallest
+    set smallest = "$&apart"
+  end
+  let level = v(vddp)[last]
+  set supply = "$&level"
   if decision > 0
     set high = "$dv_try"
   else
@@ -53,7 +63,9 @@ repeat 12
   destroy all
 end
 let offset = 1000*($low + $high)/2
+let apart_pct = 100*$smallest/$supply
 echo "offset_mv = $&offset"
+echo "apart_pct = $&apart_pct"
 
 * RESOLVE TIME AT THE DESIGN SPLIT
 alterparam dv = 0.12

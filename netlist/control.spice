@@ -52,13 +52,15 @@ Xwen_and wen_raw gclk_late ce_q we_q run vddp vss sg13g2_and4_1
 Xwen wen wen_raw vddp vss sg13g2_buf_4              ; 16 write-driver gates and wire
 
 * SENSE ENABLE
-* Two delay cells after the late clock cover the decoder and word-line rise plus the time a
-* 3-sigma weak cell needs for 120 mV on the bitline.
+* The delay starts from the read decision as well as the late clock. On the first read after
+* an idle cycle CE's register opens the word line late, and a chain started by the clock
+* alone fired SAE before the word line rose.
 Xread_en read_q we_q ce_q vddp vss sg13g2_nor2b_1
-Xsae_d1 sae_t1 gclk_late vddp vss sg13g2_dlygate4sd1_1
-Xsae_d2 sae_t2 sae_t1 vddp vss sg13g2_dlygate4sd1_1
+Xsae_start sae_t0 gclk_late read_q vddp vss sg13g2_and2_1
+Xsae_d1 sae_t1 sae_t0 vddp vss sg13g2_dlygate4sd1_1
+Xsae_d2 sae_t2 sae_t1 vddp vss sg13g2_dlygate4sd2_1
 Xsae_and sae_raw sae_t2 read_q run vddp vss sg13g2_and3_1
-Xsae sae sae_raw vddp vss sg13g2_buf_8              ; 16 sense amplifiers
+Xsae sae sae_raw vddp vss sg13g2_buf_4              ; one inverter in each of 16 sense amplifiers
 
 * PRECHARGE
 * Precharge stays off until the word line and write enables have fallen, to avoid a fight

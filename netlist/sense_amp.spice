@@ -1,16 +1,33 @@
 .subckt sense_amp bl blb sae iso q vddp vss
 
+* LOCAL SENSE CLOCK
+* SAE is rebuilt here with sharp edges in two phases. The isolation turns off on the second
+* inversion and the tail conducts two inversions later, so the latch never fires while it
+* still hangs on the bitlines. Each stage is sized for the edge that starts a read. The tail
+* gate is a NOR with the first inversion, so the tail is off again before the isolation
+* turns back on at the end of the read.
+Msae_in_p sae_b sae vddp vddp sg13_lv_pmos w=0.4u l=0.13u        ; the only load on the shared SAE line
+Msae_in_n sae_b sae vss vss sg13_lv_nmos w=1u l=0.13u
+Miso_drive_p iso_off sae_b vddp vddp sg13_lv_pmos w=2u l=0.13u   ; both isolation gates and the latch pull-downs
+Miso_drive_n iso_off sae_b vss vss sg13_lv_nmos w=0.4u l=0.13u
+Mfire_b_p fire_b iso_off vddp vddp sg13_lv_pmos w=0.4u l=0.13u
+Mfire_b_n fire_b iso_off vss vss sg13_lv_nmos w=1.2u l=0.13u    ; also opens the output latch pull-ups
+Mfire_p1 fire_s sae_b vddp vddp sg13_lv_pmos w=2u l=0.13u        ; the series pair lifts the 2 um tail in 40 ps at ss
+Mfire_p2 fire fire_b fire_s vddp sg13_lv_pmos w=2u l=0.13u
+Mfire_n1 fire fire_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Mfire_n2 fire sae_b vss vss sg13_lv_nmos w=0.6u l=0.13u          ; turns the tail off one stage after SAE falls
+
 * BITLINE ISOLATION
-Miso_bl sn sae bl vddp sg13_lv_pmos w=1u l=0.13u      ; follows the bitline within 0.1 ns, off before the latch swings
-Miso_blb snb sae blb vddp sg13_lv_pmos w=1u l=0.13u   ; matches Miso_bl
+Miso_bl sn iso_off bl vddp sg13_lv_pmos w=1u l=0.13u      ; follows the bitline within 0.1 ns
+Miso_blb snb iso_off blb vddp sg13_lv_pmos w=1u l=0.13u   ; matches Miso_bl
 
 * SENSE LATCH
-* The sense nodes stay on the bitlines until SAE rises and add about 18 fF to each of them.
+* The sense nodes stay on the bitlines until the isolation turns off and add about 18 fF to each.
 Mpu_sn sn snb vddp vddp sg13_lv_pmos w=2u l=0.26u     ; catches the winning node before its inverter trips
 Mpu_snb snb sn vddp vddp sg13_lv_pmos w=2u l=0.26u    ; matches Mpu_sn
 Mpd_sn sn snb tail vss sg13_lv_nmos w=4u l=0.26u      ; 1.04 um2 holds the offset sigma near 7 mV
 Mpd_snb snb sn tail vss sg13_lv_nmos w=4u l=0.26u     ; matches Mpd_sn
-Mtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u      ; under 0.1 ns at ss, wider only deepens the dip of the winner
+Mtail tail fire vss vss sg13_lv_nmos w=2u l=0.13u      ; under 0.1 ns at ss, wider only deepens the dip of the winner
 
 * SENSE NODE INVERTERS
 Mset_p set snb vddp vddp sg13_lv_pmos w=1u l=0.13u    ; drives the pull-down and the second inverter
@@ -25,18 +42,18 @@ Mreset_b_p reset_b reset vddp vddp sg13_lv_pmos w=0.5u l=0.13u ; matches Mset_b_
 Mreset_b_n reset_b reset vss vss sg13_lv_nmos w=1u l=0.13u   ; matches Mset_b_n
 
 * OUTPUT LATCH
-* Both sides are pulled down and pulled up through a device on SAE or its complement, so both
-* edges of Q are driven hard while precharge and writes leave the last read in place.
-Msae_p sae_b sae vddp vddp sg13_lv_pmos w=0.3u l=0.13u       ; small load on SAE, settles before the latch splits
-Msae_n sae_b sae vss vss sg13_lv_nmos w=0.3u l=0.13u         ; falls 30 ps after SAE rises
+* Both sides are pulled down and pulled up through a device on the local sense clock, so both
+* edges of Q are driven hard while precharge and writes leave the last read in place. The
+* enables may open before the tail fires because the data devices stay off until the latch
+* splits.
 Mdown_hold_b hold_b set down_hold_b vss sg13_lv_nmos w=1.5u l=0.13u  ; pulls the Q stage gate down in 80 ps at ss
-Men_down_hold_b down_hold_b sae vss vss sg13_lv_nmos w=1.5u l=0.13u ; same width, so the stack acts as one 0.75 um device
+Men_down_hold_b down_hold_b iso_off vss vss sg13_lv_nmos w=1.5u l=0.13u ; same width, so the stack acts as one 0.75 um device
 Mup_hold_b hold_b reset_b up_hold_b vddp sg13_lv_pmos w=2u l=0.13u  ; matches the pull-down, data device next to the node
-Men_up_hold_b up_hold_b sae_b vddp vddp sg13_lv_pmos w=2u l=0.13u  ; same width as its data device
+Men_up_hold_b up_hold_b fire_b vddp vddp sg13_lv_pmos w=2u l=0.13u  ; same width as its data device
 Mdown_hold hold reset down_hold vss sg13_lv_nmos w=1.5u l=0.13u     ; matches Mdown_hold_b
-Men_down_hold down_hold sae vss vss sg13_lv_nmos w=1.5u l=0.13u     ; matches Men_down_hold_b
+Men_down_hold down_hold iso_off vss vss sg13_lv_nmos w=1.5u l=0.13u     ; matches Men_down_hold_b
 Mup_hold hold set_b up_hold vddp sg13_lv_pmos w=2u l=0.13u          ; matches Mup_hold_b
-Men_up_hold up_hold sae_b vddp vddp sg13_lv_pmos w=2u l=0.13u       ; matches Men_up_hold_b
+Men_up_hold up_hold fire_b vddp vddp sg13_lv_pmos w=2u l=0.13u       ; matches Men_up_hold_b
 Mkeep_hold_p hold hold_b vddp vddp sg13_lv_pmos w=0.15u l=0.26u     ; weak, only holds the state between reads
 Mkeep_hold_n hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.26u       ; weak, only holds the state between reads
 Mkeep_hold_b_p hold_b hold vddp vddp sg13_lv_pmos w=0.15u l=0.26u   ; matches Mkeep_hold_p

@@ -40,34 +40,59 @@ def check_word(sample, expected):
 
 
 def read_bench():
-    # write a pattern and its inverse, then read them alternately so every Q toggles
-    cycles = [(1, 1, 3, PATTERN), (1, 1, 12, PATTERN ^ 0xFFFF), (1, 0, 3, 0), (1, 0, 12, 0),
-              (1, 0, 3, 0), (0, 0, 0, 0)]
-    stop = host.edge_time(len(cycles)) + 2e-9
-    saved = ["v(clk)", "v(vdd)", "v(xmem.sae)"] + [f"v(q{i})" for i in range(16)]
-    saved += [f"v(xmem.bl{i})" for i in range(16)] + [f"v(xmem.blb{i})" for i in range(16)]
-    control = ["let access = 0", "let split = 1", "let wrong = 0"]
-    for edge, expected in ((3, PATTERN ^ 0xFFFF), (4, PATTERN)):
-        t_edge = host.edge_time(edge)
-        control.append(f"meas tran t_sae when v(xmem.sae)=half rise=1 td={ns(t_edge)}")
+    # Words 3 and 12 start out holding the pattern and its inverse, so no write is needed, and
+    # they are read alternately. The first read sets every output latch, and the next two
+    # toggle every Q and are timed.
+    words = {3: PATTERN, 12: PATTERN ^ 0xFFFF}
+    reads = [12, 3, 12]
+    cycles = [(1, 0, word, 0) for word in reads] + [(0, 0, 0, 0)]
+    stop = host.edge_time(len(reads)) + 0.5e-9
+    saved = ["v(clk)", "v(vdd)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
+    for bit in range(16):
+        sense = f"xmem.xcol{bit}.xsense"
+        saved += [f"v({sense}.sn)", f"v({sense}.snb)", f"v({sense}.fire)"]
+    control = ["let access = 0", "let split = 1", "let wrong = 0", "let droop = 0"]
+    for index, word in enumerate(reads):
+        t_edge = host.edge_time(index)
+        t_sample = t_edge + host.PERIOD - 1e-9
+        expected = words[word]
+
+        # droop of VDDP from just before the edge over the cycle
+        control += [f"meas tran vddp_edge find v(xmem.vddp) at={ns(t_edge - 0.2e-9)}",
+                    f"meas tran vddp_low min v(xmem.vddp) from={ns(t_edge)} to={ns(t_sample)}",
+                    "let sag = vddp_edge - vddp_low", host.max_into("droop", "sag")]
+
+        # split on the sense nodes once the tail conducts, signed so a wrong split is negative
         for bit in range(16):
-            control += [
-                "let delay = 1",
-                f"meas tran delay trig v(clk) val=half rise=1 td={ns(t_edge - 1e-9)} "
-                f"targ v(q{bit}) val=half cross=1 td={ns(t_edge)}",
-                host.max_into("access", "delay"),
-                f"meas tran vbl find v(xmem.bl{bit}) at=t_sae",
-                f"meas tran vblb find v(xmem.blb{bit}) at=t_sae",
-                "let gap = abs(vbl - vblb)",
-                host.min_into("split", "gap"),
-            ]
-        control += check_word(t_edge + host.PERIOD - 1e-9, expected)
+            sense = f"xmem.xcol{bit}.xsense"
+            sign = "" if (expected >> bit) & 1 else "-"
+            control += [f"meas tran t_tail when v({sense}.fire)=0.3 rise=1 td={ns(t_edge)}",
+                        f"meas tran sn_tail find v({sense}.sn) at=t_tail",
+                        f"meas tran snb_tail find v({sense}.snb) at=t_tail",
+                        f"let gap = {sign}(sn_tail - snb_tail)", host.min_into("split", "gap")]
+
+        # the last crossing of half rail before the sample point, so a glitch cannot pass
+        if index > 0:
+            control.append(f"meas tran t_clk when v(clk)=half rise=1 td={ns(t_edge - 1e-9)}")
+            for bit in range(16):
+                control += [f"meas tran t_q when v(q{bit})=half cross=LAST from={ns(t_edge)} to={ns(t_sample)}",
+                            "let delay = t_q - t_clk", host.max_into("access", "delay")]
+        control += check_word(t_sample, expected)
+
     # a wrong word voids the access figure instead of reporting a fast wrong answer
     control += ["let access_ns = access*1e9 + 1000*(wrong gt 0)", "let split_mv = split*1000",
+                "let vddp_droop_mv = droop*1000",
                 'echo "access_ns = $&access_ns"', 'echo "split_mv = $&split_mv"',
-                'echo "wrong_bits = $&wrong"']
-    return deck("read access, clock to Q of every column for both data values",
-                cycles, saved, stop, "100p", control)
+                'echo "vddp_droop_mv = $&vddp_droop_mv"', 'echo "wrong_bits = $&wrong"']
+    lines = deck("read access, clock to Q of every column for both data values",
+                 cycles, saved, stop, "100p", control)
+    stored = ["* STORED WORDS"]
+    for word in range(16):
+        value = words.get(word, host.checkerboard(word))
+        low = [host.cell_node(word, bit, "qb" if (value >> bit) & 1 else "q") for bit in range(16)]
+        stored.append(".ic " + " ".join(f"v({node})=0" for node in low))
+    at = lines.index(".options method=gear klu")
+    return lines[:at] + stored + [""] + lines[at:]
 
 
 def active_bench():

@@ -1,0 +1,207 @@
+sense-enable margin and the split of one read column at the tail's turn-on
+
+.include ../netlist/bitcell.spice
+.include ../netlist/column.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddp_source vddp_in 0 {vdd}
+rvddp vddp_in vddp 10
+vdda_source vdda_in 0 {vdd}
+rvdda vdda_in vdda 10
+viso iso_src 0 0
+riso iso_src iso_ao 1k
+ciso iso_ao 0 100f
+
+* HOST
+* One read of word 0 on the edge at 1 ns. The other inputs sit still from the start.
+vclk clk_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 9.9n 20n)
+rclk clk_src clk 1k
+cclk clk 0 10f
+vce ce_src 0 {vdd}
+rce ce_src ce 1k
+cce ce 0 10f
+vwe we_src 0 0
+rwe we_src we 1k
+cwe we 0 10f
+va a_src 0 0
+ra0 a_src a0 1k
+ca0 a0 0 10f
+ra1 a_src a1 1k
+ca1 a1 0 10f
+ra2 a_src a2 1k
+ca2 a2 0 10f
+ra3 a_src a3 1k
+ca3 a3 0 10f
+vd d_src 0 0
+rd d_src d 1k
+cd d 0 40f
+
+* CONTROL AND DECODER
+xcontrol clk ce we a0 a1 a2 a3 d d d d d d d d d d d d d d d d iso_ao ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 pre_n wlen wen sae vddp 0 control
+xdecoder ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 wlen iso_ao wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
++ wl12 wl13 wl14 wl15 vddp 0 row_decoder
+
+* READ COLUMN
+xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae iso_ao dq0 q
++ vddp vdda 0 column
+cq q 0 20f
+xq_load q_load q vdd 0 sg13g2_inv_1
+
+* OTHER 15 COLUMNS
+* Each has its own precharge, write driver, sense amplifier and word-0 cell, so PRE_N, WEN, SAE
+* and WL0 see all 16. They share one bitline pair that carries 15 bitlines of wire, and their
+* cells all hold the same value, so the pair moves as one column would.
+xpre1 bl_other blb_other pre_n vddp precharge
+xpre2 bl_other blb_other pre_n vddp precharge
+xpre3 bl_other blb_other pre_n vddp precharge
+xpre4 bl_other blb_other pre_n vddp precharge
+xpre5 bl_other blb_other pre_n vddp precharge
+xpre6 bl_other blb_other pre_n vddp precharge
+xpre7 bl_other blb_other pre_n vddp precharge
+xpre8 bl_other blb_other pre_n vddp precharge
+xpre9 bl_other blb_other pre_n vddp precharge
+xpre10 bl_other blb_other pre_n vddp precharge
+xpre11 bl_other blb_other pre_n vddp precharge
+xpre12 bl_other blb_other pre_n vddp precharge
+xpre13 bl_other blb_other pre_n vddp precharge
+xpre14 bl_other blb_other pre_n vddp precharge
+xpre15 bl_other blb_other pre_n vddp precharge
+xwrite1 bl_other blb_other wen dq1 vddp 0 write_driver
+xwrite2 bl_other blb_other wen dq2 vddp 0 write_driver
+xwrite3 bl_other blb_other wen dq3 vddp 0 write_driver
+xwrite4 bl_other blb_other wen dq4 vddp 0 write_driver
+xwrite5 bl_other blb_other wen dq5 vddp 0 write_driver
+xwrite6 bl_other blb_other wen dq6 vddp 0 write_driver
+xwrite7 bl_other blb_other wen dq7 vddp 0 write_driver
+xwrite8 bl_other blb_other wen dq8 vddp 0 write_driver
+xwrite9 bl_other blb_other wen dq9 vddp 0 write_driver
+xwrite10 bl_other blb_other wen dq10 vddp 0 write_driver
+xwrite11 bl_other blb_other wen dq11 vddp 0 write_driver
+xwrite12 bl_other blb_other wen dq12 vddp 0 write_driver
+xwrite13 bl_other blb_other wen dq13 vddp 0 write_driver
+xwrite14 bl_other blb_other wen dq14 vddp 0 write_driver
+xwrite15 bl_other blb_other wen dq15 vddp 0 write_driver
+xsense1 bl_other blb_other sae iso_ao q1 vddp 0 sense_amp
+xsense2 bl_other blb_other sae iso_ao q2 vddp 0 sense_amp
+xsense3 bl_other blb_other sae iso_ao q3 vddp 0 sense_amp
+xsense4 bl_other blb_other sae iso_ao q4 vddp 0 sense_amp
+xsense5 bl_other blb_other sae iso_ao q5 vddp 0 sense_amp
+xsense6 bl_other blb_other sae iso_ao q6 vddp 0 sense_amp
+xsense7 bl_other blb_other sae iso_ao q7 vddp 0 sense_amp
+xsense8 bl_other blb_other sae iso_ao q8 vddp 0 sense_amp
+xsense9 bl_other blb_other sae iso_ao q9 vddp 0 sense_amp
+xsense10 bl_other blb_other sae iso_ao q10 vddp 0 sense_amp
+xsense11 bl_other blb_other sae iso_ao q11 vddp 0 sense_amp
+xsense12 bl_other blb_other sae iso_ao q12 vddp 0 sense_amp
+xsense13 bl_other blb_other sae iso_ao q13 vddp 0 sense_amp
+xsense14 bl_other blb_other sae iso_ao q14 vddp 0 sense_amp
+xsense15 bl_other blb_other sae iso_ao q15 vddp 0 sense_amp
+xcell1 bl_other blb_other wl0 vdda 0 bitcell
+xcell2 bl_other blb_other wl0 vdda 0 bitcell
+xcell3 bl_other blb_other wl0 vdda 0 bitcell
+xcell4 bl_other blb_other wl0 vdda 0 bitcell
+xcell5 bl_other blb_other wl0 vdda 0 bitcell
+xcell6 bl_other blb_other wl0 vdda 0 bitcell
+xcell7 bl_other blb_other wl0 vdda 0 bitcell
+xcell8 bl_other blb_other wl0 vdda 0 bitcell
+xcell9 bl_other blb_other wl0 vdda 0 bitcell
+xcell10 bl_other blb_other wl0 vdda 0 bitcell
+xcell11 bl_other blb_other wl0 vdda 0 bitcell
+xcell12 bl_other blb_other wl0 vdda 0 bitcell
+xcell13 bl_other blb_other wl0 vdda 0 bitcell
+xcell14 bl_other blb_other wl0 vdda 0 bitcell
+xcell15 bl_other blb_other wl0 vdda 0 bitcell
+cq_other q1 0 300f
+
+* ESTIMATED WIRE LOADS
+* As in the macro, 14 fF for each 40 um line, and 15 of them on the shared pair.
+cbl bl 0 14f
+cblb blb 0 14f
+cbl_other bl_other 0 210f
+cblb_other blb_other 0 210f
+cwl0 wl0 0 14f
+cwl1 wl1 0 14f
+cwl2 wl2 0 14f
+cwl3 wl3 0 14f
+cwl4 wl4 0 14f
+cwl5 wl5 0 14f
+cwl6 wl6 0 14f
+cwl7 wl7 0 14f
+cwl8 wl8 0 14f
+cwl9 wl9 0 14f
+cwl10 wl10 0 14f
+cwl11 wl11 0 14f
+cwl12 wl12 0 14f
+cwl13 wl13 0 14f
+cwl14 wl14 0 14f
+cwl15 wl15 0 14f
+cpre pre_n 0 14f
+cwen wen 0 14f
+csae sae 0 14f
+
+* STORED DATA
+* Word 0 holds 0, so BL falls. The other words of the read column hold 1 and leak into BLB,
+* against the split.
+.ic v(xcol.xcell0.q)=0 v(xcell1.q)=0 v(xcell2.q)=0 v(xcell3.q)=0 v(xcell4.q)=0 v(xcell5.q)=0
++ v(xcell6.q)=0 v(xcell7.q)=0 v(xcell8.q)=0 v(xcell9.q)=0 v(xcell10.q)=0 v(xcell11.q)=0
++ v(xcell12.q)=0 v(xcell13.q)=0 v(xcell14.q)=0 v(xcell15.q)=0
+.ic v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0
++ v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0
++ v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0
++ v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)=0
+
+* REGISTERS BEFORE THE EDGE
+* The last cycle read word 15, so every address register changes on this edge while CE's
+* register stays high. That is the latest the word line can open against the sense enable.
+.ic v(xcontrol.xce.net2)=0 v(xcontrol.xwe.net5)=0
+.ic v(xcontrol.xa0.net2)=0 v(xcontrol.xa1.net2)=0 v(xcontrol.xa2.net2)=0 v(xcontrol.xa3.net2)=0
+
+* STARTING POINT
+* Every data register starts at 0 and the read column's output latch at 1, so the read of 0
+* must move Q. A guess for each bistable keeps the operating point off its metastable point.
+.nodeset v(xcontrol.xd0.net5)=0 v(xcontrol.xd1.net5)=0 v(xcontrol.xd2.net5)=0 v(xcontrol.xd3.net5)=0 v(xcontrol.xd4.net5)=0
++ v(xcontrol.xd5.net5)=0 v(xcontrol.xd6.net5)=0 v(xcontrol.xd7.net5)=0 v(xcontrol.xd8.net5)=0 v(xcontrol.xd9.net5)=0
++ v(xcontrol.xd10.net5)=0 v(xcontrol.xd11.net5)=0 v(xcontrol.xd12.net5)=0 v(xcontrol.xd13.net5)=0 v(xcontrol.xd14.net5)=0 v(xcontrol.xd15.net5)=0
+.ic v(xcol.xsense.hold_b)=0 v(xsense1.hold)=0 v(xsense2.hold)=0 v(xsense3.hold)=0
++ v(xsense4.hold)=0 v(xsense5.hold)=0 v(xsense6.hold)=0 v(xsense7.hold)=0 v(xsense8.hold)=0
++ v(xsense9.hold)=0 v(xsense10.hold)=0 v(xsense11.hold)=0 v(xsense12.hold)=0 v(xsense13.hold)=0
++ v(xsense14.hold)=0 v(xsense15.hold)=0
+
+.options method=gear klu
+.save v(clk) v(vddp) v(wl0) v(wl15) v(sae) v(xcol.xsense.fire) v(bl) v(blb) v(q) v(xcol.xsense.sn) v(xcol.xsense.snb)
+.control
+tran 20p 4n 0 50p
+meas tran supply find v(vddp) at=0.5n
+let half = supply/2
+
+* WORD LINE TO TAIL
+* The tail counts as conducting once its gate passes 0.3 V, early at every corner, so both
+* the margin and the split are taken on the safe side. The split is read on the sense nodes,
+* which the isolation has already cut from the bitlines, so it is what the latch decides on.
+meas tran t_clk when v(clk)=half rise=1
+meas tran t_wl when v(wl0)=half rise=1
+meas tran t_tail when v(xcol.xsense.fire)=0.3 rise=1
+let margin_ns = (t_tail - t_wl)*1e9
+let clk_to_wl_ns = (t_wl - t_clk)*1e9
+meas tran sn_tail find v(xcol.xsense.sn) at=t_tail
+meas tran snb_tail find v(xcol.xsense.snb) at=t_tail
+meas tran bl_tail find v(bl) at=t_tail
+meas tran blb_tail find v(blb) at=t_tail
+let split_mv = (snb_tail - sn_tail)*1000
+let bitline_split_mv = (blb_tail - bl_tail)*1000
+
+* READ RESULT AND THE WORD LINE OF THE LAST ADDRESS
+meas tran q_end find v(q) at=3.95n
+let wrong_bits = q_end gt half
+meas tran wrong_wl_v max v(wl15) from=1n to=4n
+echo "margin_ns = $&margin_ns"
+echo "clk_to_wl_ns = $&clk_to_wl_ns"
+echo "split_mv = $&split_mv"
+echo "bitline_split_mv = $&bitline_split_mv"
+echo "wrong_bits = $&wrong_bits"
+echo "wrong_wl_v = $&wrong_wl_v"
+.endc
+
+.end
