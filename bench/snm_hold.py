@@ -52,8 +52,10 @@ def sleep_deck(header, netlist):
         low = "qb" if stores_one(word, bit) else "q"
         lines.append(f".ic v(xcell_{word}_{bit}.{low})=0")
 
-    lines += ["", ".options klu", ".control", "tran 1n 2n 0 1n", "let last = length(time) - 1",
-              "let vdda_start = v(vdda)[0]", 'echo "vdda_start = $&vdda_start"']
+    # A guess for VDDA halves the iterations of the operating point. The low nodes stay held
+    # if the solver drops it.
+    lines += ["", ".nodeset v(vdda)={vdd-0.45}", ".options klu", ".control", "tran 1n 2n 0 1n",
+              "let last = length(time) - 1", "let vdda_start = v(vdda)[0]", 'echo "vdda_start = $&vdda_start"']
     for word, bit in cells:
         for side in ("q", "qb"):
             name = f"xcell_{word}_{bit}_{side}"
