@@ -11,7 +11,7 @@ Mhead vddp gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16   ; long against off-cur
 
 * ARRAY SWITCH AND RETENTION CLAMP
 Marray vdda gate vdd vdd sg13_lv_pmos w=8u l=0.35u ng=4   ; restores VDDA within 2% in a few ns after wake
-Mclamp vdda vdda vdd vdd sg13_lv_pmos w=0.15u l=3u        ; minimum width and long, so it drops 0.27 V cold to 0.47 V hot and trims the array leakage
+Mclamp vdda vdda vdd vdd sg13_lv_pmos w=0.15u l=3u        ; minimum width and long, so it drops 0.27 V cold to 0.48 V hot and trims the array leakage
 
 * VDDP DECOUPLING
 Xdecap1 vddp vss cap_cmim w=50u l=50u                     ; three plates give about 11 pF, so a precharge burst of
