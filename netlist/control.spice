@@ -43,10 +43,11 @@ Xd15 dq15 gclk_data d15 vddp vddp vss sg13g2_dfrbpq_1
 
 * WORD-LINE AND WRITE ENABLES
 * The enables wait one delay cell after the clock so the address registers have settled
-* before any predecoder can open. A read drops its word line once SAE has fired, which keeps
-* the bitline swing near the sensed split instead of the full supply.
+* before any predecoder can open. A read drops its word line from the middle of the SAE delay,
+* so it falls as the sense amplifiers cut the bitlines away and the bitline swing stays near
+* the sensed split.
 Xsettle gclk_late gclk_time vddp vss sg13g2_dlygate4sd1_1
-Xwl_hold wl_hold sae_t2 read_q vddp vss sg13g2_nand2_1
+Xwl_hold wl_hold sae_cut read_q vddp vss sg13g2_nand2_1
 Xwlen wlen gclk_late ce_q wl_hold run vddp vss sg13g2_and4_2
 Xwen_and wen_raw gclk_late ce_q we_q run vddp vss sg13g2_and4_1
 Xwen wen wen_raw vddp vss sg13g2_buf_4              ; 16 write-driver gates and wire
@@ -54,11 +55,13 @@ Xwen wen wen_raw vddp vss sg13g2_buf_4              ; 16 write-driver gates and 
 * SENSE ENABLE
 * The delay starts from the read decision as well as the late clock. On the first read after
 * an idle cycle CE's register opens the word line late, and a chain started by the clock
-* alone fired SAE before the word line rose.
+* alone fired SAE before the word line rose. The buffer between the delay cells is the tap
+* for the word-line cut, whose path through the decoder is 0.7 ns at ss.
 Xread_en read_q we_q ce_q vddp vss sg13g2_nor2b_1
 Xsae_start sae_t0 gclk_late read_q vddp vss sg13g2_and2_1
 Xsae_d1 sae_t1 sae_t0 vddp vss sg13g2_dlygate4sd1_1
-Xsae_d2 sae_t2 sae_t1 vddp vss sg13g2_dlygate4sd2_1
+Xsae_cut sae_cut sae_t1 vddp vss sg13g2_buf_1
+Xsae_d2 sae_t2 sae_cut vddp vss sg13g2_dlygate4sd1_1
 Xsae_and sae_raw sae_t2 read_q run vddp vss sg13g2_and3_1
 Xsae sae sae_raw vddp vss sg13g2_buf_4              ; one inverter in each of 16 sense amplifiers
 

@@ -6,16 +6,16 @@
 * still hangs on the bitlines. Each stage is sized for the edge that starts a read. The tail
 * gate is a NOR with the first inversion, so the tail is off again before the isolation
 * turns back on at the end of the read.
-Msae_in_p sae_b sae vddp vddp sg13_lv_pmos w=0.4u l=0.13u        ; the only load on the shared SAE line
-Msae_in_n sae_b sae vss vss sg13_lv_nmos w=1u l=0.13u
-Miso_drive_p iso_off sae_b vddp vddp sg13_lv_pmos w=2u l=0.13u   ; both isolation gates and the latch pull-downs
-Miso_drive_n iso_off sae_b vss vss sg13_lv_nmos w=0.4u l=0.13u
-Mfire_b_p fire_b iso_off vddp vddp sg13_lv_pmos w=0.4u l=0.13u
-Mfire_b_n fire_b iso_off vss vss sg13_lv_nmos w=1.2u l=0.13u    ; also opens the output latch pull-ups
-Mfire_p1 fire_s sae_b vddp vddp sg13_lv_pmos w=2u l=0.13u        ; the series pair lifts the 2 um tail in 40 ps at ss
-Mfire_p2 fire fire_b fire_s vddp sg13_lv_pmos w=2u l=0.13u
-Mfire_n1 fire fire_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-Mfire_n2 fire sae_b vss vss sg13_lv_nmos w=0.6u l=0.13u          ; turns the tail off one stage after SAE falls
+Msae_in_p sae_b sae vddp vddp sg13_lv_pmos w=0.3u l=0.13u        ; the only load on the shared SAE line
+Msae_in_n sae_b sae vss vss sg13_lv_nmos w=0.8u l=0.13u
+Miso_drive_p iso_off sae_b vddp vddp sg13_lv_pmos w=1.5u l=0.13u  ; both isolation gates and the latch pull-downs
+Miso_drive_n iso_off sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Mfire_b_p fire_b iso_off vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+Mfire_b_n fire_b iso_off vss vss sg13_lv_nmos w=0.8u l=0.13u   ; also opens the output latch pull-ups
+Mfire_p1 fire_s sae_b vddp vddp sg13_lv_pmos w=1.2u l=0.13u      ; the series pair lifts the tail in 50 ps at ss
+Mfire_p2 fire fire_b fire_s vddp sg13_lv_pmos w=1.2u l=0.13u
+Mfire_n1 fire fire_b vss vss sg13_lv_nmos w=0.2u l=0.13u
+Mfire_n2 fire sae_b vss vss sg13_lv_nmos w=0.4u l=0.13u          ; turns the tail off one stage after SAE falls
 
 * BITLINE ISOLATION
 Miso_bl sn iso_off bl vddp sg13_lv_pmos w=1u l=0.13u      ; follows the bitline within 0.1 ns
@@ -23,11 +23,11 @@ Miso_blb snb iso_off blb vddp sg13_lv_pmos w=1u l=0.13u   ; matches Miso_bl
 
 * SENSE LATCH
 * The sense nodes stay on the bitlines until the isolation turns off and add about 18 fF to each.
-Mpu_sn sn snb vddp vddp sg13_lv_pmos w=2u l=0.26u     ; catches the winning node before its inverter trips
-Mpu_snb snb sn vddp vddp sg13_lv_pmos w=2u l=0.26u    ; matches Mpu_sn
-Mpd_sn sn snb tail vss sg13_lv_nmos w=4u l=0.26u      ; 1.04 um2 holds the offset sigma near 7 mV
-Mpd_snb snb sn tail vss sg13_lv_nmos w=4u l=0.26u     ; matches Mpd_sn
-Mtail tail fire vss vss sg13_lv_nmos w=2u l=0.13u      ; under 0.1 ns at ss, wider only deepens the dip of the winner
+Mpu_sn sn snb vddp vddp sg13_lv_pmos w=1u l=0.26u     ; catches the winning node before its inverter trips
+Mpu_snb snb sn vddp vddp sg13_lv_pmos w=1u l=0.26u    ; matches Mpu_sn
+Mpd_sn sn snb tail vss sg13_lv_nmos w=2u l=0.26u      ; 0.52 um2 holds the offset sigma near 9 mV
+Mpd_snb snb sn tail vss sg13_lv_nmos w=2u l=0.26u     ; matches Mpd_sn
+Mtail tail fire vss vss sg13_lv_nmos w=1.2u l=0.13u      ; under 0.1 ns at ss, wider only deepens the dip of the winner
 
 * SENSE NODE INVERTERS
 Mset_p set snb vddp vddp sg13_lv_pmos w=1u l=0.13u    ; drives the pull-down and the second inverter
