@@ -34,6 +34,7 @@ def write_deck(header, netlist, folder, inverse):
     lines += host.source("rst_n", [(0.0, "0"), (5e-9, "{vdd}")])
     lines += host.source("sleep_req", [(0.0, "0"), (request, "{vdd}")])
     lines += [""] + host.clock() + [""] + host.host_sources(cycles) + [""] + host.macro() + [""]
+    lines += host.awake_state(lambda word, bit: not (host.checkerboard(word, inverse) >> bit) & 1, iso=True)
     saved = ["v(xmem.vdda)", "v(xmem.vddp)", "v(sleep)", "v(iso)", "v(ready)"]
     saved += [f"v({host.cell_node(w, b)})" for w, b in cells]
     saved += [f"v({host.cell_node(w, b, 'qb')})" for w, b in cells]

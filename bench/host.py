@@ -133,6 +133,32 @@ def printed(log, name):
     raise BenchError(f"{name} was not printed")
 
 
+# DEFINED START
+
+def cell_state(stores_one):
+    """Holds the low node of every cell at 0 V during the operating point."""
+    lines = []
+    for word in range(16):
+        for bit in range(16):
+            low = "qb" if stores_one(word, bit) else "q"
+            lines.append(f".ic v({cell_node(word, bit, low)})=0")
+    return lines
+
+
+def awake_state(stores_one, iso=False):
+    """Initial conditions of the powered macro, with the header on and every cell decided.
+
+    Without them the operating point is solved from a zero guess in which the periphery sees
+    its supply only through the header, and for some mismatch draws at ss_cold no gmin or
+    source stepping reached it. A bare operating point also leaves every nominal cell at its
+    metastable point, and the cells then flip together a few ns into the run.
+    """
+    high, low = ("{vdd}", "0") if iso else ("0", "{vdd}")
+    return ["* POWERED START", ".ic v(xmem.vddp)={vdd} v(xmem.vdda)={vdd}",
+            ".ic v(xmem.xpower.gate)=0 v(xmem.xpower.sleep_b)={vdd}",
+            f".ic v(xmem.xpower.iso_b)={low} v(xmem.iso_ao)={high}", *cell_state(stores_one)]
+
+
 # SETTLED SLEEP STATE
 
 def kit_cells(folder, netlist):
@@ -201,11 +227,7 @@ def sleep_state(stores_one, vdd, flop_levels=None):
     0 V by .ic during the operating point, where it carries no current, and the high node is
     left free to settle at VDDA with the clamp.
     """
-    lines = ["* SLEEP STATE"]
-    for word in range(16):
-        for bit in range(16):
-            low = "qb" if stores_one(word, bit) else "q"
-            lines.append(f".ic v({cell_node(word, bit, low)})=0")
+    lines = ["* SLEEP STATE", *cell_state(stores_one)]
     # Every node of a register's slave side is given, consistent with its state. Holding only
     # the storage pair left the operating point unsolvable at ss_cold.
     for flop, level_now in (flop_levels or {}).items():

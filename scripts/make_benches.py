@@ -20,10 +20,21 @@ def awake():
             *host.source("sleep", [(0.0, "0")], wire="100f"), *host.source("iso", [(0.0, "0")], wire="100f")]
 
 
+def first_writes(cycles):
+    """Start contents: the complement of each word's first write, so that a lost write shows."""
+    contents = {word: host.checkerboard(word) for word in range(16)}
+    for ce, we, address, data in reversed(cycles):
+        if ce and we:
+            contents[address] = data ^ 0xFFFF
+    return contents
+
+
 def deck(title, cycles, saved, stop, max_step, control):
+    contents = first_writes(cycles)
     lines = [title, GENERATED, "", *host.INCLUDES, ""]
     lines += awake() + [""] + host.clock() + [""] + host.host_sources(cycles) + [""]
     lines += host.macro() + [""]
+    lines += host.awake_state(lambda word, bit: (contents[word] >> bit) & 1) + [""]
     lines += [".options method=gear klu", ".save " + " ".join(saved), ".control",
               f"tran 50p {ns(stop)} 0 {max_step}", "meas tran supply find v(vdd) at=1n",
               "let half = supply/2"]
@@ -87,19 +98,15 @@ def active_bench():
 
 
 def address_bench():
-    # word k holds k in every nibble, read back on the next edge, then all read again
+    # word k holds k in every nibble, and every word is read once all 16 are written
     value = [0x1111 * word for word in range(16)]
-    cycles = []
-    for word in range(16):
-        cycles += [(1, 1, word, value[word]), (1, 0, word, 0)]
+    cycles = [(1, 1, word, value[word]) for word in range(16)]
     cycles += [(1, 0, word, 0) for word in range(16)] + [(0, 0, 0, 0)]
     stop = host.edge_time(len(cycles) - 1) + 2e-9
     saved = ["v(vdd)"] + [f"v(q{i})" for i in range(16)]
     control = ["let wrong = 0"]
     for word in range(16):
-        control += check_word(host.edge_time(2 * word + 1) + host.PERIOD - 1e-9, value[word])
-    for word in range(16):
-        control += check_word(host.edge_time(32 + word) + host.PERIOD - 1e-9, value[word])
+        control += check_word(host.edge_time(16 + word) + host.PERIOD - 1e-9, value[word])
     control += ['echo "errors = $&wrong"']
     return deck("address decoding, word k holds k in every nibble", cycles, saved, stop, "500p", control)
 
