@@ -42,10 +42,12 @@ Xd14 dq14 gclk_data d14 vddp vddp vss sg13g2_dfrbpq_1
 Xd15 dq15 gclk_data d15 vddp vddp vss sg13g2_dfrbpq_1
 
 * WORD-LINE AND WRITE ENABLES
-* The enables wait one delay cell after the clock so the address registers have settled
-* before any predecoder can open. A read drops its word line once SAE has fired, which keeps
-* the bitline swing near the sensed split instead of the full supply.
-Xsettle gclk_late gclk_time vddp vss sg13g2_dlygate4sd1_1
+* The enables wait for the registers' clock to Q (about 0.4 ns at tt), so the address has
+* settled before any predecoder can open and a CE_Q that rises on this edge (the first read
+* after wake or after an idle cycle) cannot cut the word line short. A read drops its word
+* line once SAE has fired, which keeps the bitline swing near the sensed split.
+Xsettle_long settle gclk_time vddp vss sg13g2_dlygate4sd3_1  ; covers clock to Q of the registers
+Xsettle gclk_late settle vddp vss sg13g2_dlygate4sd1_1      ; margin for mismatch and corners
 Xwl_hold wl_hold sae_t2 read_q vddp vss sg13g2_nand2_1
 Xwlen wlen gclk_late ce_q wl_hold run vddp vss sg13g2_and4_2
 Xwen_and wen_raw gclk_late ce_q we_q run vddp vss sg13g2_and4_1

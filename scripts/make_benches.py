@@ -108,7 +108,7 @@ def address_bench():
     for word in range(16):
         control += check_word(host.edge_time(16 + word) + host.PERIOD - 1e-9, value[word])
     control += ['echo "errors = $&wrong"']
-    return deck("address decoding, word k holds k in every nibble", cycles, saved, stop, "500p", control)
+    return deck("address decoding, word k holds k in every nibble", cycles, saved, stop, "200p", control)
 
 
 def main():
