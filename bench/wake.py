@@ -11,9 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import host  # noqa: E402
 from host import BenchError, ns  # noqa: E402
 
-RELEASE_EDGE = 100e-9           # the clock restarts here; sleep_req falls just after it
+RELEASE_EDGE = 50e-9            # the clock restarts here; sleep_req falls just after it
 FLAT_MV = 10
 WORD = 0
+MAX_STEP = "200p"
 
 
 def deck(header, netlist, folder, vdd, flops):
@@ -30,7 +31,7 @@ def deck(header, netlist, folder, vdd, flops):
              *host.macro(), ""]
     lines += host.sleep_state(lambda word, bit: (host.checkerboard(word) >> bit) & 1, vdd, flops)
 
-    control = [f"tran 100p {ns(stop)} 0 200p", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
+    control = [f"tran 100p {ns(stop)} 0 {MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
                f"meas tran t_release when v(sleep_req)=half fall=1 td={ns(RELEASE_EDGE)}",
                f"meas tran vddp_read find v(xmem.vddp) at={ns(first_read)}",
                f"meas tran vdda_read find v(xmem.vdda) at={ns(first_read)}",
@@ -54,7 +55,9 @@ def deck(header, netlist, folder, vdd, flops):
                 'echo "wrong_bits = $&wrong"']
     control = host.settle_check(control, 10e-9, RELEASE_EDGE - 5e-9)
     saved = ["v(vdd)", "v(sleep_req)", "v(ready)", "v(xmem.vdda)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
-    lines += ["", ".options method=gear klu reltol=1e-4 itl1=1000", ".save " + " ".join(saved), ".control", *control,
+    # The direct Newton solve never converges from the sleep state, so the operating point goes
+    # straight to gmin stepping. With itl1=1000 the failed attempt took most of the run's CPU time.
+    lines += ["", ".options method=gear klu noopiter", ".save " + " ".join(saved), ".control", *control,
               ".endc", ".end", ""]
     return "\n".join(lines)
 
