@@ -73,7 +73,7 @@ def sleep_deck(header, netlist, folder, inverse, state):
     lines += host.sleep_state(stores_one, vdd, flop_levels)
 
     saved = ["v(vdd)", "v(xmem.vdda)", "v(ready)", "v(iso)", "v(sleep)"] + [f"v(q{i})" for i in range(16)]
-    # straight to gmin stepping, as in the wake bench
+    # operating point straight to gmin stepping, as in the wake bench
     lines += ["", ".options method=gear klu noopiter", ".save " + " ".join(saved), ".control",
               f"tran 100p {ns(stop)} 0 200p",
               "meas tran supply find v(vdd) at=1n", "let half = supply/2",
