@@ -34,6 +34,7 @@ def write_deck(header, netlist, folder, inverse):
     lines += host.source("rst_n", [(0.0, "0"), (5e-9, "{vdd}")])
     lines += host.source("sleep_req", [(0.0, "0"), (request, "{vdd}")])
     lines += [""] + host.clock() + [""] + host.host_sources(cycles) + [""] + host.macro() + [""]
+    lines += host.awake_state(lambda word, bit: not (host.checkerboard(word, inverse) >> bit) & 1, iso=True)
     saved = ["v(xmem.vdda)", "v(xmem.vddp)", "v(sleep)", "v(iso)", "v(ready)"]
     saved += [f"v({host.cell_node(w, b)})" for w, b in cells]
     saved += [f"v({host.cell_node(w, b, 'qb')})" for w, b in cells]
@@ -72,7 +73,8 @@ def sleep_deck(header, netlist, folder, inverse, state):
     lines += host.sleep_state(stores_one, vdd, flop_levels)
 
     saved = ["v(vdd)", "v(xmem.vdda)", "v(ready)", "v(iso)", "v(sleep)"] + [f"v(q{i})" for i in range(16)]
-    lines += ["", ".options method=gear klu reltol=1e-4 itl1=1000", ".save " + " ".join(saved), ".control",
+    # operating point straight to gmin stepping, as in the wake bench
+    lines += ["", ".options method=gear klu noopiter", ".save " + " ".join(saved), ".control",
               f"tran 100p {ns(stop)} 0 200p",
               "meas tran supply find v(vdd) at=1n", "let half = supply/2",
               "meas tran vdda_start find v(xmem.vdda) at=10n",
