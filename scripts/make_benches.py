@@ -29,8 +29,8 @@ def first_writes(cycles):
     return contents
 
 
-def deck(title, cycles, saved, stop, max_step, control):
-    contents = first_writes(cycles)
+def deck(title, cycles, saved, stop, max_step, control, contents=None):
+    contents = contents or first_writes(cycles)
     lines = [title, GENERATED, "", *host.INCLUDES, ""]
     lines += awake() + [""] + host.clock() + [""] + host.host_sources(cycles) + [""]
     lines += host.macro() + [""]
@@ -95,15 +95,9 @@ def read_bench():
                 "let vddp_droop_mv = droop*1000",
                 'echo "access_ns = $&access_ns"', 'echo "split_mv = $&split_mv"',
                 'echo "vddp_droop_mv = $&vddp_droop_mv"', 'echo "wrong_bits = $&wrong"']
-    lines = deck("read access, clock to Q of every column for both data values",
-                 cycles, saved, stop, "100p", control)
-    stored = ["* STORED WORDS"]
-    for word in range(16):
-        value = words.get(word, host.checkerboard(word))
-        low = [host.cell_node(word, bit, "qb" if (value >> bit) & 1 else "q") for bit in range(16)]
-        stored.append(".ic " + " ".join(f"v({node})=0" for node in low))
-    at = lines.index(".options method=gear klu")
-    return lines[:at] + stored + [""] + lines[at:]
+    contents = {word: words.get(word, host.checkerboard(word)) for word in range(16)}
+    return deck("read access, clock to Q of every column for both data values",
+                cycles, saved, stop, "100p", control, contents)
 
 
 def active_bench():
