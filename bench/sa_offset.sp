@@ -34,13 +34,9 @@ save v(sae) v(vddp) v(xsa.sn) v(xsa.snb)
 
 * BISECTION
 * Twelve halvings of the 200 mV bracket leave 0.05 mV. The decision is read from the sense
-* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step. A latch
-* that never regenerates still gives a sign there, so every step must also leave its sense
-* nodes at least half the supply apart, and the smallest gap over the steps is printed.
+* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step.
 set low = -0.1
 set high = 0.1
-set smallest = 10
-set supply = 0
 repeat 12
   let middle = ($low + $high)/2
   set dv_try = "$&middle"
@@ -49,12 +45,6 @@ repeat 12
   tran 5p 2n
   let last = length(v(xsa.sn)) - 1
   let decision = v(xsa.sn)[last] - v(xsa.snb)[last]
-  let apart = abs(decision)
-  if apart < $smallest
-    set smallest = "$&apart"
-  end
-  let level = v(vddp)[last]
-  set supply = "$&level"
   if decision > 0
     set high = "$dv_try"
   else
@@ -63,9 +53,38 @@ repeat 12
   destroy all
 end
 let offset = 1000*($low + $high)/2
-let apart_pct = 100*$smallest/$supply
 echo "offset_mv = $&offset"
+
+* REGENERATION ON BOTH SIDES OF THE TRIP POINT
+* A latch that never regenerates still gives a sign at the read time. So 2 mV either side of
+* the offset must leave the sense nodes at least half the supply apart and with opposite
+* signs. A sample that fails prints a gap of 0.
+let trip = ($low + $high)/2
+let above = trip + 0.002
+set dv_try = "$&above"
+alterparam dv = $dv_try
+reset
+tran 5p 2n
+let last = length(v(xsa.sn)) - 1
+let gap_above = v(xsa.sn)[last] - v(xsa.snb)[last]
+let supply = v(vddp)[last]
+set gap_high = "$&gap_above"
+set level = "$&supply"
+destroy all
+let trip = ($low + $high)/2
+let below = trip - 0.002
+set dv_try = "$&below"
+alterparam dv = $dv_try
+reset
+tran 5p 2n
+let last = length(v(xsa.sn)) - 1
+let gap_below = v(xsa.sn)[last] - v(xsa.snb)[last]
+let smaller = $gap_high
+let smaller = (smaller lt -gap_below)*smaller + (smaller ge -gap_below)*(-gap_below)
+let apart_pct = 100*smaller/$level
+let apart_pct = apart_pct*(apart_pct gt 0)
 echo "apart_pct = $&apart_pct"
+destroy all
 
 * RESOLVE TIME AT THE DESIGN SPLIT
 alterparam dv = 0.12

@@ -12,7 +12,7 @@ Miso_drive_p iso_off sae_b vddp vddp sg13_lv_pmos w=1.5u l=0.13u  ; both isolati
 Miso_drive_n iso_off sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 Mfire_b_p fire_b iso_off vddp vddp sg13_lv_pmos w=0.3u l=0.13u
 Mfire_b_n fire_b iso_off vss vss sg13_lv_nmos w=0.8u l=0.13u   ; also opens the output latch pull-ups
-Mfire_p1 fire_s sae_b vddp vddp sg13_lv_pmos w=1.2u l=0.13u      ; the series pair lifts the tail in 50 ps at ss
+Mfire_p1 fire_s sae_b vddp vddp sg13_lv_pmos w=1.2u l=0.13u      ; the series pair lifts the tail within 0.1 ns at ss
 Mfire_p2 fire fire_b fire_s vddp sg13_lv_pmos w=1.2u l=0.13u
 Mfire_n1 fire fire_b vss vss sg13_lv_nmos w=0.2u l=0.13u
 Mfire_n2 fire sae_b vss vss sg13_lv_nmos w=0.4u l=0.13u          ; turns the tail off one stage after SAE falls
@@ -22,7 +22,8 @@ Miso_bl sn iso_off bl vddp sg13_lv_pmos w=1u l=0.13u      ; follows the bitline 
 Miso_blb snb iso_off blb vddp sg13_lv_pmos w=1u l=0.13u   ; matches Miso_bl
 
 * SENSE LATCH
-* The sense nodes stay on the bitlines until the isolation turns off and add about 18 fF to each.
+* The sense nodes stay on the bitlines until the isolation turns off, which makes each
+* bitline about 27 fF at ss.
 Mpu_sn sn snb vddp vddp sg13_lv_pmos w=1u l=0.26u     ; catches the winning node before its inverter trips
 Mpu_snb snb sn vddp vddp sg13_lv_pmos w=1u l=0.26u    ; matches Mpu_sn
 Mpd_sn sn snb tail vss sg13_lv_nmos w=2u l=0.26u      ; 0.52 um2 holds the offset sigma near 9 mV
