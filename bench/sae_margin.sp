@@ -155,15 +155,36 @@ csae sae 0 14f
 * REGISTERS BEFORE THE EDGE
 * The last cycle read word 15, so every address register changes on this edge while CE's
 * register stays high. That is the latest the word line can open against the sense enable.
-.ic v(xcontrol.xce.net2)=0 v(xcontrol.xwe.net5)=0
-.ic v(xcontrol.xa0.net2)=0 v(xcontrol.xa1.net2)=0 v(xcontrol.xa2.net2)=0 v(xcontrol.xa3.net2)=0
+.ic v(xcontrol.xce.net5)={vdd} v(xcontrol.xce.net2)=0 v(xcontrol.xce.net1)=0 v(xcontrol.xce.db)=0 v(xcontrol.xce.net6)=0 v(xcontrol.xce.net4)={vdd}
+.ic v(xcontrol.xwe.net5)=0 v(xcontrol.xwe.net2)={vdd} v(xcontrol.xwe.net1)={vdd} v(xcontrol.xwe.db)={vdd} v(xcontrol.xwe.net6)={vdd} v(xcontrol.xwe.net4)=0
+.ic v(xcontrol.xa0.net5)={vdd} v(xcontrol.xa0.net2)=0 v(xcontrol.xa0.net1)=0 v(xcontrol.xa0.db)={vdd} v(xcontrol.xa0.net6)={vdd} v(xcontrol.xa0.net4)=0
+.ic v(xcontrol.xa1.net5)={vdd} v(xcontrol.xa1.net2)=0 v(xcontrol.xa1.net1)=0 v(xcontrol.xa1.db)={vdd} v(xcontrol.xa1.net6)={vdd} v(xcontrol.xa1.net4)=0
+.ic v(xcontrol.xa2.net5)={vdd} v(xcontrol.xa2.net2)=0 v(xcontrol.xa2.net1)=0 v(xcontrol.xa2.db)={vdd} v(xcontrol.xa2.net6)={vdd} v(xcontrol.xa2.net4)=0
+.ic v(xcontrol.xa3.net5)={vdd} v(xcontrol.xa3.net2)=0 v(xcontrol.xa3.net1)=0 v(xcontrol.xa3.db)={vdd} v(xcontrol.xa3.net6)={vdd} v(xcontrol.xa3.net4)=0
 
 * STARTING POINT
-* Every data register starts at 0 and the read column's output latch at 1, so the read of 0
-* must move Q. A guess for each bistable keeps the operating point off its metastable point.
-.nodeset v(xcontrol.xd0.net5)=0 v(xcontrol.xd1.net5)=0 v(xcontrol.xd2.net5)=0 v(xcontrol.xd3.net5)=0 v(xcontrol.xd4.net5)=0
-+ v(xcontrol.xd5.net5)=0 v(xcontrol.xd6.net5)=0 v(xcontrol.xd7.net5)=0 v(xcontrol.xd8.net5)=0 v(xcontrol.xd9.net5)=0
-+ v(xcontrol.xd10.net5)=0 v(xcontrol.xd11.net5)=0 v(xcontrol.xd12.net5)=0 v(xcontrol.xd13.net5)=0 v(xcontrol.xd14.net5)=0 v(xcontrol.xd15.net5)=0
+* Every data register holds 0 and the read column's output latch 1, so the read of 0 must move
+* Q. Every node of each register's loops is given, and the clock gates are open, because a
+* guess for the storage node alone left some mismatch draws without an operating point at
+* ss_cold.
+.ic v(xcontrol.xd0.net5)=0 v(xcontrol.xd0.net2)={vdd} v(xcontrol.xd0.net1)={vdd} v(xcontrol.xd0.db)={vdd} v(xcontrol.xd0.net6)={vdd} v(xcontrol.xd0.net4)=0
+.ic v(xcontrol.xd1.net5)=0 v(xcontrol.xd1.net2)={vdd} v(xcontrol.xd1.net1)={vdd} v(xcontrol.xd1.db)={vdd} v(xcontrol.xd1.net6)={vdd} v(xcontrol.xd1.net4)=0
+.ic v(xcontrol.xd2.net5)=0 v(xcontrol.xd2.net2)={vdd} v(xcontrol.xd2.net1)={vdd} v(xcontrol.xd2.db)={vdd} v(xcontrol.xd2.net6)={vdd} v(xcontrol.xd2.net4)=0
+.ic v(xcontrol.xd3.net5)=0 v(xcontrol.xd3.net2)={vdd} v(xcontrol.xd3.net1)={vdd} v(xcontrol.xd3.db)={vdd} v(xcontrol.xd3.net6)={vdd} v(xcontrol.xd3.net4)=0
+.ic v(xcontrol.xd4.net5)=0 v(xcontrol.xd4.net2)={vdd} v(xcontrol.xd4.net1)={vdd} v(xcontrol.xd4.db)={vdd} v(xcontrol.xd4.net6)={vdd} v(xcontrol.xd4.net4)=0
+.ic v(xcontrol.xd5.net5)=0 v(xcontrol.xd5.net2)={vdd} v(xcontrol.xd5.net1)={vdd} v(xcontrol.xd5.db)={vdd} v(xcontrol.xd5.net6)={vdd} v(xcontrol.xd5.net4)=0
+.ic v(xcontrol.xd6.net5)=0 v(xcontrol.xd6.net2)={vdd} v(xcontrol.xd6.net1)={vdd} v(xcontrol.xd6.db)={vdd} v(xcontrol.xd6.net6)={vdd} v(xcontrol.xd6.net4)=0
+.ic v(xcontrol.xd7.net5)=0 v(xcontrol.xd7.net2)={vdd} v(xcontrol.xd7.net1)={vdd} v(xcontrol.xd7.db)={vdd} v(xcontrol.xd7.net6)={vdd} v(xcontrol.xd7.net4)=0
+.ic v(xcontrol.xd8.net5)=0 v(xcontrol.xd8.net2)={vdd} v(xcontrol.xd8.net1)={vdd} v(xcontrol.xd8.db)={vdd} v(xcontrol.xd8.net6)={vdd} v(xcontrol.xd8.net4)=0
+.ic v(xcontrol.xd9.net5)=0 v(xcontrol.xd9.net2)={vdd} v(xcontrol.xd9.net1)={vdd} v(xcontrol.xd9.db)={vdd} v(xcontrol.xd9.net6)={vdd} v(xcontrol.xd9.net4)=0
+.ic v(xcontrol.xd10.net5)=0 v(xcontrol.xd10.net2)={vdd} v(xcontrol.xd10.net1)={vdd} v(xcontrol.xd10.db)={vdd} v(xcontrol.xd10.net6)={vdd} v(xcontrol.xd10.net4)=0
+.ic v(xcontrol.xd11.net5)=0 v(xcontrol.xd11.net2)={vdd} v(xcontrol.xd11.net1)={vdd} v(xcontrol.xd11.db)={vdd} v(xcontrol.xd11.net6)={vdd} v(xcontrol.xd11.net4)=0
+.ic v(xcontrol.xd12.net5)=0 v(xcontrol.xd12.net2)={vdd} v(xcontrol.xd12.net1)={vdd} v(xcontrol.xd12.db)={vdd} v(xcontrol.xd12.net6)={vdd} v(xcontrol.xd12.net4)=0
+.ic v(xcontrol.xd13.net5)=0 v(xcontrol.xd13.net2)={vdd} v(xcontrol.xd13.net1)={vdd} v(xcontrol.xd13.db)={vdd} v(xcontrol.xd13.net6)={vdd} v(xcontrol.xd13.net4)=0
+.ic v(xcontrol.xd14.net5)=0 v(xcontrol.xd14.net2)={vdd} v(xcontrol.xd14.net1)={vdd} v(xcontrol.xd14.db)={vdd} v(xcontrol.xd14.net6)={vdd} v(xcontrol.xd14.net4)=0
+.ic v(xcontrol.xd15.net5)=0 v(xcontrol.xd15.net2)={vdd} v(xcontrol.xd15.net1)={vdd} v(xcontrol.xd15.db)={vdd} v(xcontrol.xd15.net6)={vdd} v(xcontrol.xd15.net4)=0
+.ic v(xcontrol.xgate.int_gate)={vdd} v(xcontrol.xgate.net1)=0
+.ic v(xcontrol.xgate_data.int_gate)=0 v(xcontrol.xgate_data.net1)={vdd}
 .ic v(xcol.xsense.hold_b)=0 v(xsense1.hold)=0 v(xsense2.hold)=0 v(xsense3.hold)=0
 + v(xsense4.hold)=0 v(xsense5.hold)=0 v(xsense6.hold)=0 v(xsense7.hold)=0 v(xsense8.hold)=0
 + v(xsense9.hold)=0 v(xsense10.hold)=0 v(xsense11.hold)=0 v(xsense12.hold)=0 v(xsense13.hold)=0

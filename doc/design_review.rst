@@ -44,7 +44,7 @@ not built yet name that part and stay open in ``signoff/pending``.
      - The lowest retention voltage is at 1.08 V and 70 C on fs and ff, not at ss and cold.
        A two-diode clamp would leave about 0.36 V at fs_hot.
      - serious
-     - One diode-connected PMOS (0.3/1 um). VDDA is printed by the sleep, hold and
+     - One diode-connected PMOS (0.15/3 um). VDDA is printed by the sleep, hold and
        checkerboard benches at every corner.
      - ``hold_snm_retention`` at every corner at 1.08 V.
    * - 5
