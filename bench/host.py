@@ -151,12 +151,16 @@ def awake_state(stores_one, iso=False):
     Without them the operating point is solved from a zero guess in which the periphery sees
     its supply only through the header, and for some mismatch draws at ss_cold no gmin or
     source stepping reached it. A bare operating point also leaves every nominal cell at its
-    metastable point, and the cells then flip together a few ns into the run.
+    metastable point, and the cells then flip together a few ns into the run. The output
+    latches start cleared, as ISO leaves them after the sequencer's reset; left free they made
+    the operating point singular for most mismatch draws of the new sense amplifier.
     """
     high, low = ("{vdd}", "0") if iso else ("0", "{vdd}")
+    latches = [f".ic v(xmem.xcol{bit}.xsense.hold)=0 v(xmem.xcol{bit}.xsense.hold_b)={{vdd}}"
+               for bit in range(16)]
     return ["* POWERED START", ".ic v(xmem.vddp)={vdd} v(xmem.vdda)={vdd}",
             ".ic v(xmem.xpower.gate)=0 v(xmem.xpower.sleep_b)={vdd}",
-            f".ic v(xmem.xpower.iso_b)={low} v(xmem.iso_ao)={high}", *cell_state(stores_one)]
+            f".ic v(xmem.xpower.iso_b)={low} v(xmem.iso_ao)={high}", *latches, *cell_state(stores_one)]
 
 
 # SETTLED SLEEP STATE

@@ -92,7 +92,111 @@ not built yet name that part and stay open in ``signoff/pending``.
      - RTL done and run in Icarus and on transistors at tt. The one- and two-cycle cases of the
        sequencer bench are not built yet (open).
 
-Two races were left to the design. WLEN waits one delay cell after the internal clock, so the
-address registers have settled before any predecoder opens, and the ``address`` bench runs
+Two races were left to the design. WLEN waits for the registers' clock to Q after the internal
+clock, so the address has settled before any predecoder opens, and the ``address`` bench runs
 back-to-back accesses to different words. Precharge stays off until the word-line and write
 enables have fallen, which removes the overlap with the write drivers at the falling edge.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, from waveforms of the read and wake benches at
+ss_cold, and from runs of the benches under fixed-seed mismatch. Each case below was shown by
+the shortest run we could find, on the first cut, before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - VDDP ramps while CLK is high at wake, so the two latch clock gates and the unreset
+       address, CE, WE and data registers came up in whatever state the ramp left. With the
+       worst state forced by ``.ic`` (gates open, CE = WE = 1, A = 15, D = FFFF) word line 15
+       rose to 528 mV against its ISO pull-down at tt and 363 mV at fs_hot, and WEN went to the
+       full supply (``wake_forced`` on the first cut). At ss_cold and ff_hot those runs stopped
+       in ngspice.
+     - serious
+     - CE and WE are cleared by ``run`` (ISO inverted on VDDP), and WLEN, WEN and SAE are gated
+       by ``run``, so no state of the latches or registers can start an access while ISO is high.
+     - ``wake_forced_wordline`` (at most 100 mV) and ``wake_forced_cells`` (0 cells), every
+       corner.
+   * - 12
+     - SAE raced the word line. The SAE chain started at the late clock, but on the first read
+       after an idle cycle or after wake the word line waits for CE's register, which switches
+       later. Under 8 samples of ``wake`` at ss_cold, 6 to 8 of the 8 zeros of word 0 were
+       misread in four samples, and at tt and fs_hot 3 to 5 bits in three samples. Once CE was
+       cleared by ``run`` the first read after wake lost its word line altogether (a 0.3 ns WLEN
+       runt at tt).
+     - serious
+     - The SAE chain starts from the AND of the late clock and the read decision, and the
+       enables wait for the registers' clock to Q (``dlygate4sd3`` then ``dlygate4sd1``). The
+       word-line cut is tapped from the middle of the SAE chain.
+     - ``sae_margin`` (word line at 50% to the tail conducting, mean less 3 sigma of 30 samples
+       at ss_cold and ff_hot, at least 0.12 ns) and ``read_mismatch`` (8 samples at ss_cold,
+       0 wrong bits in each).
+   * - 13
+     - One SAE edge of about 0.5 ns drove the isolation and the tail, so the latch fired while
+       still on the bitlines. The falling bitline was dragged to 0.56 V at ss_cold, and
+       ``read.split_mv`` was taken after the latch had pulled.
+     - serious
+     - Each sense amplifier rebuilds SAE locally in two phases. The isolation turns off on the
+       second inversion and the tail conducts two inversions later. The latch pair was halved
+       to 2/0.26 um against the bitline charge.
+     - ``weak_cell_split`` (split at the tail's turn-on, mean less 3 sigma over the cell, timing
+       and amplifier mismatch, at least 120 mV). ``read.split_mv`` is now the sense-node split
+       at the tail's turn-on.
+   * - 14
+     - ``sa_offset`` judged only the sign of the sense nodes, which a latch that never
+       regenerates still gives, so its sigma could read near 0.
+     - moderate
+     - The bench prints the gap of the sense nodes 2 mV either side of the trip point as a share
+       of VDDP. A copy with the tail tied off gives 0.18%.
+     - ``sa_resolved`` (at least 50% in every sample), ``sa_offset_high`` and ``sa_offset_low``
+       (mean plus and less 3 sigma within 60 mV, half the weak-cell split).
+   * - 15
+     - The write margin was 268 mV at ss_cold with a sigma of 28 mV, so another seed would fail
+       its 250 mV about one time in fourteen.
+     - moderate
+     - Pull-up 0.15/1.2 um, access 0.20 um (the same current as 0.15 um, with less sigma and
+       leakage) and pull-down 0.55 um.
+     - ``write_margin_design`` (at least 300 mV) and ``read_snm_design`` (at least 90 mV), every
+       corner at 1.08 V.
+   * - 16
+     - Eight samples of ``sleep`` at ff_hot gave 193.2 to 201.3 nA, and the bench's 16 output
+       load inverters on ``vdd`` counted about 13 nA that is not the macro's.
+     - serious
+     - The loads have their own supply. The clamp is 0.15/3 um, and the new cell leaks less.
+     - ``sleep_current_mismatch`` (10 samples at ff_hot, each at most 200 nA) and
+       ``sleep_current_design`` (nominal at most 180 nA).
+   * - 17
+     - The active current had 7 uA of room, and each fF of extracted bitline costs about
+       0.5 uA.
+     - moderate
+     - The local sense clock, the smaller latch and the word-line cut from the middle of the SAE
+       chain keep the bitline swing near the sensed split. Isolation during writes was not
+       needed.
+     - ``active_current``.
+   * - 18
+     - The whole-macro benches did not converge under mismatch. In ``read`` at ss_cold 6 of 8
+       samples failed their operating point. A bare operating point also left every cell of the
+       awake benches metastable, and they flipped together a few ns into the run.
+     - serious
+     - The awake benches start powered, with VDDP, VDDA, the header gate and the SLEEP and ISO
+       buffers held by ``.ic`` during the operating point and every cell decided. The margin
+       bench gives every node of each register loop.
+     - ``read_mismatch``. Two of 8 ``wake`` samples at ss_cold and 3 of 30 ``sae_margin``
+       samples at ss_cold still stop in the transient (open, see ``signoff/pending``).
+   * - 19
+     - Read access took the first crossing of half-rail, which a glitch can satisfy. The review
+       table gave the clamp as 0.3/1 um. VDDP droops about 80 mV at every read at ss_cold against
+       the plan's 50 mV.
+     - minor
+     - Access is the last crossing before the sample point. The table is mended. The droop
+       comes at the latch firing and the Q edges, not at precharge, and it is printed by
+       ``read`` as ``vddp_droop_mv``. It is not mended yet (open).
+     - ``read_access``; the droop stands in ``signoff/pending``.

@@ -27,9 +27,11 @@ The first CI run lost most function runs to "timestep too small", always at a re
 sequencer (``xseq.xn10.net12``): in the write run a few ns after the reset, in the wake and
 second checkerboard run while VDDP ramps up after the release, and at ss_cold already in the
 operating point. The same decks passed or failed from one set of options to the next, so
-each run now carries what was shown to get through at tt and ss_cold. The write run uses
-``vntol=1e-7`` and ``itl1=1000``. The wake and the second checkerboard run use ``reltol=1e-4``,
-``itl1=1000`` and a 200 ps maximum step, which costs CPU time (see the ledger). The trapezoidal
+each run carried what was shown to get through at tt and ss_cold. The write run uses
+``vntol=1e-7`` and ``itl1=1000``. The wake and the second checkerboard run first used
+``reltol=1e-4``, ``itl1=1000`` and a 200 ps maximum step, at a high cost in CPU time. Once the
+control block was gated by ``run`` they run at the default reltol with ``noopiter`` and the
+200 ps step (see "Operating point under mismatch" below). The trapezoidal
 method, ``rshunt`` and a soft-start header did not help, and ``rshunt`` was ruled out anyway
 because its 1 pA a node is more than the whole array leaks at ss_cold.
 
@@ -77,6 +79,12 @@ against 200 nA. The clamp was lengthened from 1 um to 3 um, which lowers VDDA at
 0.975 V to 0.898 V, and the header from 0.35 um to 0.5 um. The sleep current is 185 nA. The
 hold SNM at fs_hot, where VDDA is lowest (0.645 V), still has over 200 mV.
 
+Under mismatch the same design reached 201 nA in some samples at ff_hot, and the 16 output
+loads of the benches had counted about 13 nA on ``vdd``. The loads now have their own supply,
+the clamp is 0.15/3 um (a drop of 0.27 V cold to 0.48 V hot), and the cell's longer pull-up and
+wider access device leak less (a 0.15 um NMOS leaks 1.61 nA/um at ff, 70 C and 0.9 V, against
+0.97 nA/um at 0.20 um).
+
 Active current over its limit
 -----------------------------
 
@@ -114,3 +122,72 @@ The first operating point of the 256-cell array on the clamp left every cell at 
 and VDDA at 0.50 V. With ``.ic`` guesses alone, every fs_hot sample lost its data. The hold
 bench now gives VDDA a ``.nodeset`` beside the cell guesses, and checks that all 256 cells kept
 their data before it runs the butterfly.
+
+Write margin decided by the seed
+--------------------------------
+
+With a 0.15/0.35 um pull-up the write margin was 268 mV (mean less 3 sigma) at ss_cold, and the
+minimum-size access device set most of its 28 mV sigma. A 1.0 um pull-up alone reached 327 mV
+but took the read SNM at ff_hot down to 94 mV. The cell now has a 0.15/1.2 um pull-up, a
+0.20 um access device, which carries the same current as a 0.15 um one with less spread, and a
+0.55 um pull-down.
+
+Hold bench solved by luck
+-------------------------
+
+The hold bench found VDDA with a plain ``op``, which ignores ``.ic``, so the state each cell came
+up in depended on the solver's path. With the narrower clamp every fs_hot sample came up
+metastable (VDDA 0.27 to 0.34 V). The bench now takes the operating point of a 2 ns transient
+with the low node of every cell held by ``.ic`` and a guess for VDDA, and still checks that no
+cell lost its data.
+
+Sense enable ahead of the word line
+-----------------------------------
+
+The SAE chain started at the late clock, while on the first read after an idle cycle the word
+line waits for CE's register. SAE fired first, and the word-line cut taken from the end of the
+chain then killed WLEN as soon as the read decision rose. Once CE was cleared by ``run``, the
+first read after wake returned 0000 at tt. The chain now starts from the read decision as well,
+and the enables wait for the registers' clock to Q.
+
+Latch fired on the bitlines
+---------------------------
+
+The isolation PMOS and the latch tail shared one slow SAE edge, so the tail conducted while the
+isolation was still on and the latch dragged a bitline to 0.56 V at ss_cold. Each sense
+amplifier now rebuilds SAE in two local phases.
+
+Active current after the local sense clock
+------------------------------------------
+
+The first local clock added load, and with the latch no longer clamping the bitline a word-line
+cut taken from the end of the SAE chain let the bitline swing 0.67 V at tt. The active current
+rose to 156.7 uA. The cut is now tapped from the middle of the chain, the latch pair is halved
+and the clock stages are smaller. A cut from the first delay cell made the word-line pulse too
+short (124 mV of split at ss_cold).
+
+Dead-latch check that failed a good latch
+-----------------------------------------
+
+The first regeneration check of ``sa_offset`` took the smallest gap of the sense nodes over every
+bisection step, and so failed a healthy ss_cold sample on a step 0.05 mV from its trip point.
+The check is now made 2 mV either side of the trip point.
+
+Metastable cells in the awake benches
+-------------------------------------
+
+A bare operating point left every cell of the read, address and active benches at its
+metastable point (0.486 V at ss_cold), and they flipped together a few ns into the run. The
+address bench stopped at 5.6 ns there. Every cell is now decided by ``.ic`` on its low node, and
+each word starts as the complement of its first write so that a lost write shows.
+
+Operating point under mismatch
+------------------------------
+
+Some mismatch draws of the awake benches at ss_cold had no operating point: dynamic gmin, true
+gmin and source stepping all failed. Holding only the power switch's nodes (VDDP, VDDA, the
+header gate and the SLEEP and ISO buffers) by ``.ic`` was enough, and ``rshunt`` did not help.
+The reported node ("sleep", ``xseq.xn10.net12``) was only the first free node of ngspice's
+list, because every node was NaN when the run stopped. The sleep-state runs also wasted about
+70 s a run on a direct Newton solve that never converges from the sleep state, so they now use
+``noopiter`` with the default reltol.

@@ -21,13 +21,16 @@ Benches
        register, sleeps 500 ns with the clock stopped, releases, and reads all 16 words.
      - ``errors``, ``write_wrong_bits``, ``vdda_sleep_v``, ``vdda_drift_mv``
    * - ``address``
-     - Word k is written with k in every nibble and read on the next edge, then all words are
-       read again.
+     - Word k is written with k in every nibble, all 16 words first, then all 16 are read
+       back. Each word starts as the complement of its first write.
      - ``errors``
    * - ``read``
-     - Two words written with a pattern and its inverse, then read alternately so every Q
-       toggles. CLK to Q at 50% for every column and both values, taken as the worst.
-     - ``access_ns``, ``split_mv`` (smallest bitline split at SAE)
+     - Words 3 and 12 start holding a pattern and its inverse and are read three times in
+       turn. The last two reads toggle every Q and are timed, CLK to the last crossing of half
+       rail before the sample point, the worst over every column and both values. Run nominal
+       at every corner at -10 C and 70 C, and under 8 samples at ss_cold.
+     - ``access_ns``, ``split_mv`` (smallest sense-node split when the tail conducts),
+       ``vddp_droop_mv``, ``wrong_bits``
    * - ``snm_read``, ``snm_hold``
      - Two half cells in the 45-degree rotated fixture. ``buka.snm`` takes the smaller lobe
        maximum times cos 45. The hold bench first finds VDDA from the power switch and 256
@@ -43,12 +46,25 @@ Benches
    * - ``wake``
      - Settled sleep state, release, first read of a word through the sequencer.
      - ``wake_ns``, VDDP and VDDA shortfall at the first word line, Q while ISO is high
+   * - ``wake_forced``
+     - The macro powered with ISO high and CLK high, the two clock gates open and the CE, WE,
+       address and data registers at CE = WE = 1, A = 15, D = FFFF by ``.ic``, as VDDP's ramp can
+       leave them. ISO falls after the next edge, and the run ends just before the first access.
+     - ``wl_max_mv`` (highest word line), ``wen_max_mv``, ``flipped_cells``
    * - ``active``
      - Ten cycles alternating write and read at 50 MHz, every data bit toggling.
      - ``i_avg_ua``
    * - ``sa_offset``
-     - Sense amplifier alone, bisection of the split at which its decision flips.
-     - ``offset_mv``, ``resolve_ns``
+     - Sense amplifier alone, bisection of the split at which its decision flips, then the
+       sense nodes 2 mV either side of the trip point.
+     - ``offset_mv``, ``apart_pct`` (the smaller gap of the sense nodes as a share of VDDP),
+       ``resolve_ns``
+   * - ``sae_margin``
+     - Control block, decoder and one column with its 16 cells, with 15 more columns of
+       precharge, write driver, sense amplifier and one cell as loads. A read of word 0 follows
+       a read of word 15, so the address changes while CE stays high.
+     - ``margin_ns`` (word line at 50% to the tail conducting), ``split_mv`` (sense nodes when
+       the tail conducts), ``clk_to_wl_ns``, ``wrong_bits``
    * - ``sa_resolve``
      - Sense amplifier alone: reads of both values, a write-like disturbance, ISO and a VDDP
        ramp.
@@ -61,6 +77,11 @@ The settled sleep state is set up by holding the low node of every cell at 0 V w
 during the operating point of the transient and leaving VDDA and every other node free. The
 benches check that VDDA moves by at most 10 mV over the sleep window, and a run that fails this
 exits with an error instead of printing a figure.
+
+The awake benches (``read``, ``address``, ``active``) and the write run of each checkerboard start
+powered. VDDP, VDDA, the header gate and the SLEEP and ISO buffers are held by ``.ic`` during the
+operating point, and every cell is decided by holding its low node at 0 V. Without this some
+mismatch draws at ss_cold had no operating point, and the nominal cells came up metastable.
 
 CPU ledger
 ----------
