@@ -109,9 +109,7 @@ def main():
     parser.add_argument("--inverse", action="store_true")
     args = parser.parse_args()
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = host.environment()
     try:
         host.kit_cells(folder, netlist)
         log = host.ngspice(folder, "write", write_deck(header, netlist, folder, args.inverse))

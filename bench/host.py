@@ -105,6 +105,15 @@ class BenchError(Exception):
     pass
 
 
+def environment():
+    """The run folder, the header and netlist that signoff supplies, and the corner's supply."""
+    import os
+    from pathlib import Path
+
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]))
+
+
 def ngspice(folder, name, deck):
     """Runs one deck in batch mode and returns its log, raising on any sign of failure."""
     import subprocess

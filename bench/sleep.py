@@ -3,7 +3,6 @@
 Run from the project root by signoff as a command bench.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -34,9 +33,7 @@ def stores_one(word, bit):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = host.environment()
     try:
         host.kit_cells(folder, netlist)
         log = host.ngspice(folder, "sleep", deck(header, netlist, folder, vdd))

@@ -3,7 +3,6 @@
 Run from the project root by signoff as a command bench.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -63,9 +62,7 @@ def deck(header, netlist, folder, vdd, flops):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = host.environment()
     try:
         host.kit_cells(folder, netlist)
         flops = host.sequencer_sleep_state(folder, header, netlist)

@@ -3,7 +3,6 @@
 Run from the project root by signoff as a command bench.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -85,9 +84,7 @@ def deck(header, netlist, folder, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = host.environment()
     try:
         host.kit_cells(folder, netlist)
         log = host.ngspice(folder, "wake_forced", deck(header, netlist, folder, vdd))
