@@ -74,7 +74,7 @@ def sleep_deck(header, netlist, folder, inverse, state):
 
     saved = ["v(vdd)", "v(xmem.vdda)", "v(ready)", "v(iso)", "v(sleep)"] + [f"v(q{i})" for i in range(16)]
     # operating point straight to gmin stepping, as in the wake bench
-    lines += ["", ".options method=gear klu noopiter", ".save " + " ".join(saved), ".control",
+    lines += ["", ".options method=gear klu noopiter reltol=1e-4", ".save " + " ".join(saved), ".control",
               f"tran 100p {ns(stop)} 0 200p",
               "meas tran supply find v(vdd) at=1n", "let half = supply/2",
               "meas tran vdda_start find v(xmem.vdda) at=10n",

@@ -56,7 +56,7 @@ def deck(header, netlist, folder, vdd, flops):
     saved = ["v(vdd)", "v(sleep_req)", "v(ready)", "v(xmem.vdda)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
     # The direct Newton solve never converges from the sleep state, so the operating point goes
     # straight to gmin stepping. With itl1=1000 the failed attempt took most of the run's CPU time.
-    lines += ["", ".options method=gear klu noopiter", ".save " + " ".join(saved), ".control", *control,
+    lines += ["", ".options method=gear klu noopiter reltol=1e-4", ".save " + " ".join(saved), ".control", *control,
               ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -83,11 +83,65 @@ powered. VDDP, VDDA, the header gate and the SLEEP and ISO buffers are held by `
 operating point, and every cell is decided by holding its low node at 0 V. Without this some
 mismatch draws at ss_cold had no operating point, and the nominal cells came up metastable.
 
+Mismatch runs
+-------------
+
+The margin and offset rows run 30 fixed-seed samples at every corner, the sleep current 10 at
+ff_hot, the sense-enable margin and the weak-cell split 30 at ss_cold and ff_hot, and the
+whole-macro read 8 at ss_cold. The other three corners of the margin bench were run outside CI
+with 8 samples each, on the sense-enable design before the settle delay was added (mean less 3
+sigma of the word line to the tail: tt 0.31 ns, sf_cold 0.39 ns, fs_hot 0.39 ns; split tt
+239 mV, sf_cold 184 mV, fs_hot 234 mV). Runs that stop in ngspice are listed in
+``signoff/pending`` with the figures of the runs that finished.
+
+Crossing runs
+-------------
+
+``make crossings`` runs each block's shortest bench at the crossings of the specification's
+ranges that the locked corners do not hold, from ``mk/crossings.toml``. Slow and cold is the
+locked ss_cold corner, which CI runs. The figures below are from the schematic, run on the
+design of this version before the output latches of the awake benches were cleared at the
+start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figure
+   * - ff, 1.08 V, 70 C
+     - ``snm_read``, ``write``, ``snm_hold`` (30 samples)
+     - read SNM 113.1 mV, write margin 479.6 mV, hold SNM 203.0 mV (mean less 3 sigma), VDDA
+       0.586 to 0.604 V
+   * - ff, 1.08 V, 70 C
+     - ``sleep``
+     - 132.6 nA nominal, 138.3 to 143.3 nA over 10 samples, VDDA 0.623 V
+   * - ff, 1.08 V, 70 C
+     - ``wake``, ``wake_forced``
+     - 80.8 ns; highest word line 0.90 mV, no cell flipped
+   * - ff, 1.08 V, 70 C
+     - ``read``
+     - 1.78 ns at 70 C; under 8 samples 1 run stopped in ngspice
+   * - ff, 1.08 V, 70 C
+     - ``sa_offset`` (30 samples)
+     - sigma 8.89 mV, mean plus and less 3 sigma +27.1 and -26.2 mV, gap at least 99.99%
+   * - ff, 1.08 V, 70 C
+     - ``sae_margin`` (30 samples)
+     - 2 of 30 runs stopped in ngspice (listed with the row)
+   * - ff, 1.08 V, 70 C
+     - ``checkerboard``, ``checkerboard_inverse``
+     - not finished within the benches' time-out on a machine loaded by other runs; to be run
+       again
+   * - ss with ``cap = "bcs"``, ff with ``cap = "wcs"``
+     - ``wake``, ``read``
+     - the run was ended before these finished, to free the machine; to be run again
+
 CPU ledger
 ----------
 
-CPU time of one run on one core, measured on this machine by ``/usr/bin/time`` around
-``signoff sim`` or from the run's own log. The plan gives each function transient 8 CPU-minutes.
+CPU time of one run on one core (user plus system), from ``/usr/bin/time`` around single
+``signoff sim`` runs on this machine. The budget is 8 CPU-minutes a run and 150 CPU-minutes for
+the whole ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -95,54 +149,44 @@ CPU time of one run on one core, measured on this machine by ``/usr/bin/time`` a
    * - Bench
      - Runs in CI
      - CPU time of one run
-     - Measured at
    * - ``checkerboard``, ``checkerboard_inverse``
      - 10
-     - about 20 minutes (write run 5, sleep and read run about 15)
-     - every corner, CI run
+     - about 12 minutes (write run 5, sleep, wake and read run 7), tt and ss_cold
    * - ``address``
      - 5
-     - 10 minutes
-     - tt
+     - 7 to 8 minutes, tt and ss_cold
    * - ``read``
-     - 10
-     - 2 minutes
-     - tt and ss_cold, each at -10 C and 70 C
+     - 18
+     - 1.6 to 2.3 minutes nominal; a mismatch run that stops can take 5
    * - ``wake``
      - 5
-     - 2 to 2.3 minutes
-     - tt, ss_cold
+     - about 2 minutes
+   * - ``wake_forced``
+     - 5
+     - 0.9 to 1.7 minutes
    * - ``active``
      - 1
-     - 3.4 minutes
-     - tt
+     - 3.5 minutes
    * - ``sleep``
-     - 5
-     - 16 s
-     - ff_hot
+     - 15
+     - 26 s
+   * - ``sae_margin``
+     - 60
+     - 20 to 40 s, most of it the operating point
    * - ``snm_hold``
      - 150
-     - 3.5 to 4.7 s a sample
-     - every corner
+     - 6 s a sample
    * - ``sa_offset``
      - 150
-     - 2.8 to 3.0 s a sample
-     - every corner
+     - 5 s a sample
    * - ``snm_read``, ``write``
      - 150 each
-     - 0.3 s and 0.2 s a sample
-     - every corner
-   * - ``sa_resolve``
-     - 5
-     - 7 s
-     - tt
+     - 0.3 s a sample
    * - ``sequencer_tran``
      - 5
      - 20 s
-     - tt
 
-The second run of each checkerboard is over its 8-minute budget. It needs ``reltol=1e-4`` and a
-200 ps maximum step to get through the wake (see the design failures). The whole CI run took
-40.5 minutes and 281 CPU-minutes on 8 cores, over the 25 minutes that the plan allows. Both are
-listed in ``signoff/pending``. The times of the checkerboard are taken from the file times of the
-CI run, the others from ``/usr/bin/time`` around single runs with the earlier solver options.
+The whole ``.ci/run`` on a clean clone of an earlier commit of this version (8d1502d) took
+19,560 CPU-seconds (326 CPU-minutes) and 63 minutes on 8 cores, with other runs sharing the
+machine. That is over the budget and is listed in ``signoff/pending``. The function benches
+are most of it. Runs that stop in ngspice or reach their time-out add to it.

@@ -29,13 +29,13 @@ def first_writes(cycles):
     return contents
 
 
-def deck(title, cycles, saved, stop, max_step, control, contents=None):
+def deck(title, cycles, saved, stop, max_step, control, contents=None, options=""):
     contents = contents or first_writes(cycles)
     lines = [title, GENERATED, "", *host.INCLUDES, ""]
     lines += awake() + [""] + host.clock() + [""] + host.host_sources(cycles) + [""]
     lines += host.macro() + [""]
     lines += host.awake_state(lambda word, bit: (contents[word] >> bit) & 1) + [""]
-    lines += [".options method=gear klu", ".save " + " ".join(saved), ".control",
+    lines += [(".options method=gear klu " + options).strip(), ".save " + " ".join(saved), ".control",
               f"tran 50p {ns(stop)} 0 {max_step}", "meas tran supply find v(vdd) at=1n",
               "let half = supply/2"]
     return lines + control + [".endc", ".end", ""]
@@ -96,8 +96,9 @@ def read_bench():
                 'echo "access_ns = $&access_ns"', 'echo "split_mv = $&split_mv"',
                 'echo "vddp_droop_mv = $&vddp_droop_mv"', 'echo "wrong_bits = $&wrong"']
     contents = {word: words.get(word, host.checkerboard(word)) for word in range(16)}
+    # The default reltol stopped one nominal read at tt, 70 C, as the first SAE fired.
     return deck("read access, clock to Q of every column for both data values",
-                cycles, saved, stop, "100p", control, contents)
+                cycles, saved, stop, "100p", control, contents, "reltol=1e-4")
 
 
 def active_bench():
