@@ -31,22 +31,34 @@ output time well inside 5 ns. Every block is a hand-written ngspice subcircuit o
 All figures below come from the schematic (no block is drawn yet) with the kit's models,
 simulated by `signoff`.
 
-Figures are the worst over the corners, from the CI run (`.ci/run`, that is
-`signoff run signoff/buka.toml`) of this version of the design on a clean clone.
+Most figures are the worst over the corners from the CI run (`.ci/run`, that is
+`signoff run signoff/buka.toml`) of commit 8d1502d on a clean clone. That run ended
+`SIGNOFF FAIL`. The function, wake, read and address rows stopped in ngspice or reached their
+time-out there, and the solver options of those benches were changed after it. The figures
+marked "rerun" come from `signoff sim signoff/buka.toml BENCH` of the final version, at the
+corners named.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits | every corner |
-| Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits | every corner |
-| Address pattern (project row) | 0 bits | 0 bits at ff_hot, fs_hot, sf_cold; tt and ss_cold stopped in ngspice | see `signoff/pending` |
-| Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 1.90 ns | ss_cold, -10 C |
-| Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV | 124 mV | ff_hot |
-| Hold SNM at retention, mean less 3 sigma | at least 80 mV | 227 mV | fs_hot (VDDA 0.645 V) |
-| Write margin, mean less 3 sigma, 1.08 V | at least 250 mV | 268 mV | ss_cold |
-| Sleep current | at most 200 nA (stretch 80 nA) | 185 nA | ff_hot |
-| Wake-up, release to first correct read | at most 100 ns | 81.4 ns | ss_cold |
-| Active current, alternating read and write, 50 MHz | at most 150 uA | 143 uA | tt |
-| Sense-amplifier offset sigma (project row) | at most 12 mV | 6.56 mV | fs_hot |
+| Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits at ff_hot and fs_hot in CI; tt and sf_cold stopped in ngspice there, and ss_cold reached its time-out | see below |
+| Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits at ff_hot and ss_cold in CI; tt and sf_cold stopped in ngspice there, and fs_hot reached its time-out | see below |
+| Address pattern (project row) | 0 bits | 0 bits at ss_cold (rerun); the CI runs reached their time-out | ss_cold |
+| Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 2.78 ns at ss_cold (rerun before the bench's reltol change); 2.15 ns at tt after it | ss_cold, 70 C |
+| Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV (project row 90 mV) | 113.1 mV | ff_hot |
+| Hold SNM at retention, mean less 3 sigma | at least 80 mV | 182.6 mV | fs_hot (VDDA 0.57 to 0.59 V) |
+| Write margin, mean less 3 sigma, 1.08 V | at least 250 mV (project row 300 mV) | 333.5 mV | ss_cold |
+| Sleep current | at most 200 nA (project row 180 nA, stretch 80 nA) | 160.1 nA | ff_hot |
+| Sleep current, 10 samples at ff_hot (project row) | at most 200 nA each | 172.7 nA | ff_hot, sample 9 |
+| Wake-up, release to first correct read | at most 100 ns | 81.6 ns (rerun at every corner) | ss_cold |
+| Active current, alternating read and write, 50 MHz | at most 150 uA | 137.7 uA | tt |
+| Forced power-up, highest word line (project row) | at most 100 mV | 1.23 mV | fs_hot |
+| Forced power-up, cells flipped (project row) | 0 cells | 0 | every corner |
+| Sense-amplifier offset sigma (project row) | at most 12 mV | 8.99 mV | ff_hot |
+| Sense-amplifier offset, mean plus and less 3 sigma (project rows) | within 60 mV | +27.5 and -26.6 mV | sf_cold, ff_hot |
+| Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot |
+| Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | listed: 4 of 60 runs stop in ngspice | see `signoff/pending` |
+| Weak-cell split at the tail's turn-on (project row) | at least 120 mV | listed: the same runs stop | see `signoff/pending` |
+| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | listed: 5 of 8 samples finish, each with 0 bits | see `signoff/pending` |
 | Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner |
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
@@ -55,7 +67,8 @@ The read SNM butterfly at tt and 1.08 V (`signoff sim signoff/buka.toml snm_read
 `scripts/plot_butterfly.py`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`
-with their figures or reasons.
+with their figures or reasons. The crossing runs (`make crossings`) and the CPU ledger are in
+`doc/verification.rst`, and the review of the first cut in `doc/design_review.rst`.
 
 ## Getting started
 
