@@ -187,8 +187,9 @@ the shortest run we could find, on the first cut, before its fix.
        awake benches metastable, and they flipped together a few ns into the run.
      - serious
      - The awake benches start powered, with VDDP, VDDA, the header gate and the SLEEP and ISO
-       buffers held by ``.ic`` during the operating point and every cell decided. The margin
-       bench gives every node of each register loop.
+       buffers held by ``.ic`` during the operating point, the output latches cleared as ISO
+       leaves them, and every cell decided. The margin bench gives every node of each register
+       loop.
      - ``read_mismatch``. Two of 8 ``wake`` samples at ss_cold and 3 of 30 ``sae_margin``
        samples at ss_cold still stop in the transient (open, see ``signoff/pending``).
    * - 19
