@@ -128,7 +128,9 @@ def address_bench():
     for word in range(16):
         control += check_word(host.edge_time(16 + word) + host.PERIOD - 1e-9, value[word])
     control += ['echo "errors = $&wrong"']
-    return deck("address decoding, word k holds k in every nibble", cycles, saved, stop, "200p", control)
+    # The default reltol stopped the runs at ff_hot and sf_cold partway through the writes.
+    return deck("address decoding, word k holds k in every nibble", cycles, saved, stop, "200p", control,
+                options="reltol=1e-4")
 
 
 def main():
