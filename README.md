@@ -34,7 +34,9 @@ simulated by `signoff`.
 Most figures are the worst over the corners from the CI run (`.ci/run`, that is
 `signoff run signoff/buka.toml`) of commit 8d1502d on a clean clone. That run ended
 `SIGNOFF FAIL`. The function, wake, read and address rows stopped in ngspice or reached their
-time-out there, and the solver options of those benches were changed after it. The figures
+time-out there, and the solver options of those benches were changed after it (reltol 1e-4
+in the sleep-state runs, the read and the address bench). The checkerboards at tt and sf_cold
+were rerun with the new options, but those runs had not finished when these notes were written. The figures
 marked "rerun" come from `signoff sim signoff/buka.toml BENCH` of the final version, at the
 corners named.
 
@@ -42,7 +44,7 @@ corners named.
 |---|---|---|---|
 | Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits at ff_hot and fs_hot in CI; tt and sf_cold stopped in ngspice there, and ss_cold reached its time-out | see below |
 | Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits at ff_hot and ss_cold in CI; tt and sf_cold stopped in ngspice there, and fs_hot reached its time-out | see below |
-| Address pattern (project row) | 0 bits | 0 bits at ss_cold (rerun); the CI runs reached their time-out | ss_cold |
+| Address pattern (project row) | 0 bits | 0 bits at tt, ss_cold and fs_hot (rerun); at the default reltol ff_hot and sf_cold stopped in ngspice, so the bench now runs at reltol 1e-4, whose rerun had not finished | see `signoff/pending` |
 | Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 2.78 ns at ss_cold (rerun before the bench's reltol change); 2.15 ns at tt after it | ss_cold, 70 C |
 | Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV (project row 90 mV) | 113.1 mV | ff_hot |
 | Hold SNM at retention, mean less 3 sigma | at least 80 mV | 182.6 mV | fs_hot (VDDA 0.57 to 0.59 V) |
