@@ -188,5 +188,8 @@ the whole ``.ci/run``.
 
 The whole ``.ci/run`` on a clean clone of an earlier commit of this version (8d1502d) took
 19,560 CPU-seconds (326 CPU-minutes) and 63 minutes on 8 cores, with other runs sharing the
-machine. That is over the budget and is listed in ``signoff/pending``. The function benches
+machine. That is over the budget and is listed in ``signoff/pending``. The checkerboard and
+address times above are at the default reltol. After that run the sleep-state runs, the read
+and the address bench went back to reltol 1e-4, because the default stopped some corners, and
+their time at 1e-4 was not measured whole. The function benches
 are most of it. Runs that stop in ngspice or reach their time-out add to it.
