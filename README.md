@@ -36,14 +36,15 @@ Most figures are the worst over the corners from the CI run (`.ci/run`, that is
 `SIGNOFF FAIL`. The function, wake, read and address rows stopped in ngspice or reached their
 time-out there, and the solver options of those benches were changed after it (reltol 1e-4
 in the sleep-state runs, the read and the address bench). The checkerboards at tt and sf_cold
-were rerun with the new options, but those runs had not finished when these notes were written. The figures
+were rerun with the new options (`signoff sim signoff/buka.toml checkerboard checkerboard_inverse
+--corner tt,sf_cold`) and read 0 wrong bits. The figures
 marked "rerun" come from `signoff sim signoff/buka.toml BENCH` of the final version, at the
 corners named.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits at ff_hot and fs_hot in CI; tt and sf_cold stopped in ngspice there, and ss_cold reached its time-out | see below |
-| Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits at ff_hot and ss_cold in CI; tt and sf_cold stopped in ngspice there, and fs_hot reached its time-out | see below |
+| Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits at ff_hot and fs_hot in CI; tt and sf_cold stopped in ngspice there and read 0 bits in the rerun, and ss_cold reached its time-out | every corner run |
+| Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits at ff_hot and ss_cold in CI; tt and sf_cold stopped in ngspice there and read 0 bits in the rerun, and fs_hot reached its time-out | every corner run |
 | Address pattern (project row) | 0 bits | 0 bits at tt, ss_cold and fs_hot (rerun); at the default reltol ff_hot and sf_cold stopped in ngspice, so the bench now runs at reltol 1e-4, whose rerun had not finished | see `signoff/pending` |
 | Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 2.78 ns at ss_cold (rerun before the bench's reltol change); 2.15 ns at tt after it | ss_cold, 70 C |
 | Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV (project row 90 mV) | 113.1 mV | ff_hot |
