@@ -5,9 +5,9 @@ BENCHES := checkerboard checkerboard_inverse address read snm_read snm_hold writ
 VENV := build/venv
 PYTHON_PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all netlists benches venv test check signoff main $(BENCHES)
+.PHONY: all netlists venv test check signoff main $(BENCHES)
 
-all: netlists benches
+all: netlists
 
 include mk/sequencer.mk
 include mk/crossings.mk
@@ -16,11 +16,6 @@ netlists: netlist/row_decoder.spice netlist/buka_sequencer.spice
 
 netlist/row_decoder.spice: scripts/row_decoder.py
 	python3 scripts/row_decoder.py
-
-benches: bench/read.sp bench/active.sp bench/address.sp
-
-bench/read.sp bench/active.sp bench/address.sp &: scripts/make_benches.py bench/host.py
-	python3 scripts/make_benches.py
 
 # one bench at one corner, for example: make read CORNER=ss_cold
 $(BENCHES): all venv

@@ -9,8 +9,10 @@ R_SOURCE = "1k"
 C_WIRE = "10f"             # wire from the host to each pin
 CHECKER = 0x5555            # even words; odd words hold the complement
 
-INCLUDES = [".include ../netlist/bitcell.spice", ".include ../netlist/column.spice",
-            ".include ../netlist/buka.spice"]
+# Solver options of the whole-macro runs, tried in turn while ngspice stops on its time step.
+# The stops are deterministic for a deck and come back with the sparse solver too, and each
+# of these got through every stop that the one before it hit, at 1.5 and 2 times the cost.
+SOLVER_ATTEMPTS = ["method=gear klu", "method=gear klu reltol=3e-4", "method=gear klu maxord=1"]
 
 
 def ns(t):
@@ -134,6 +136,24 @@ def ngspice(folder, name, deck):
     return log
 
 
+def ngspice_settled(folder, name, build, attempts=None):
+    """Runs build(options) with each set of solver options in turn until ngspice finishes.
+
+    Only a stop on the time step moves on to the next set; any other failure is raised at
+    once. Every attempt keeps its deck and log, and the number of attempts is returned.
+    """
+    attempts = attempts or SOLVER_ATTEMPTS
+    for index, options in enumerate(attempts):
+        run = name if index == 0 else f"{name}_attempt{index + 1}"
+        try:
+            return ngspice(folder, run, build(options)), index + 1
+        except BenchError:
+            log = (folder / f"{run}.log").read_text().lower()
+            if "timestep too small" not in log or index == len(attempts) - 1:
+                raise
+    raise BenchError(f"{name}: no solver options given")
+
+
 def printed(log, name):
     for line in log.splitlines():
         left, _, right = line.partition("=")
@@ -144,13 +164,19 @@ def printed(log, name):
 
 # DEFINED START
 
-def cell_state(stores_one):
-    """Holds the low node of every cell at 0 V during the operating point."""
+def cell_state(stores_one, high=None):
+    """Holds the low node of every cell at 0 V during the operating point.
+
+    With `high`, the high node is given as well.
+    """
     lines = []
     for word in range(16):
         for bit in range(16):
-            low = "qb" if stores_one(word, bit) else "q"
-            lines.append(f".ic v({cell_node(word, bit, low)})=0")
+            low, other = ("qb", "q") if stores_one(word, bit) else ("q", "qb")
+            line = f".ic v({cell_node(word, bit, low)})=0"
+            if high:
+                line += f" v({cell_node(word, bit, other)})={high}"
+            lines.append(line)
     return lines
 
 
@@ -162,14 +188,17 @@ def awake_state(stores_one, iso=False):
     source stepping reached it. A bare operating point also leaves every nominal cell at its
     metastable point, and the cells then flip together a few ns into the run. The output
     latches start cleared, as ISO leaves them after the sequencer's reset; left free they made
-    the operating point singular for most mismatch draws of the new sense amplifier.
+    the operating point singular for most mismatch draws of the new sense amplifier. A start
+    with uic from these alone is no substitute: the kit's capacitors and the PSP devices
+    have internal nodes that uic starts at 0 V, and VDDP fell to 0.13 V in the first step.
     """
     high, low = ("{vdd}", "0") if iso else ("0", "{vdd}")
     latches = [f".ic v(xmem.xcol{bit}.xsense.hold)=0 v(xmem.xcol{bit}.xsense.hold_b)={{vdd}}"
                for bit in range(16)]
     return ["* POWERED START", ".ic v(xmem.vddp)={vdd} v(xmem.vdda)={vdd}",
             ".ic v(xmem.xpower.gate)=0 v(xmem.xpower.sleep_b)={vdd}",
-            f".ic v(xmem.xpower.iso_b)={low} v(xmem.iso_ao)={high}", *latches, *cell_state(stores_one)]
+            f".ic v(xmem.xpower.iso_b)={low} v(xmem.iso_ao)={high}", *latches,
+            *cell_state(stores_one, "{vdd}")]
 
 
 # SETTLED SLEEP STATE
@@ -212,23 +241,31 @@ def sequencer_flops():
     return [name.lower() for name in re.findall(r"^(X\S+)\s.*sg13g2_dfrbpq_\d\s*$", text, re.M)]
 
 
-def sequencer_sleep_state(folder, header, netlist):
-    """Slave-latch levels of the sequencer's registers once it sits in sleep, from its own run."""
+def sequencer_sleep_state(folder, header, netlist, asleep=True):
+    """Slave-latch levels of the sequencer's registers once it sits in sleep, from its own run.
+
+    With asleep=False the levels are those of the awake sequencer after its reset wake.
+    """
     request = edge_time(4) + 1e-9
     stop = edge_time(8) + 5e-9
     flops = sequencer_flops()
+    request_steps = [(0.0, "0"), (request, "{vdd}")] if asleep else [(0.0, "0")]
     lines = ["sequencer alone from reset into sleep", *project_includes(header, netlist, folder), "",
              *sequencer(), *source("rst_n", [(0.0, "0"), (5e-9, "{vdd}")]),
-             *source("sleep_req", [(0.0, "0"), (request, "{vdd}")]), *clock(), "",
+             *source("sleep_req", request_steps), *clock(), "",
              ".options method=gear klu reltol=1e-4 itl1=1000",
              ".save v(sleep) v(iso) v(ready) " + " ".join(f"v(xseq.{f}.net5)" for f in flops),
              ".control", f"tran 50p {ns(stop)} 0 200p"]
     for vector in ["v(sleep)", "v(iso)", "v(ready)"] + [f"v(xseq.{f}.net5)" for f in flops]:
         lines += [f"meas tran end_value find {vector} at={ns(stop)}", f'echo "{vector} = $&end_value"']
-    log = ngspice(folder, "sequencer_sleep", "\n".join(lines + [".endc", ".end", ""]))
+    name = "sequencer_sleep" if asleep else "sequencer_awake"
+    log = ngspice(folder, name, "\n".join(lines + [".endc", ".end", ""]))
     state = {f: printed(log, f"v(xseq.{f}.net5)") for f in flops}
-    if printed(log, "v(sleep)") < printed(log, "v(iso)") / 2 or printed(log, "v(ready)") > 0.1:
+    supply = printed(log, "v(ready)") + printed(log, "v(iso)") + printed(log, "v(sleep)")
+    if asleep and (printed(log, "v(sleep)") < printed(log, "v(iso)") / 2 or printed(log, "v(ready)") > 0.1):
         raise BenchError("the sequencer did not reach sleep in its own run")
+    if not asleep and (printed(log, "v(ready)") < supply / 2 or max(printed(log, "v(iso)"), printed(log, "v(sleep)")) > 0.1):
+        raise BenchError("the sequencer did not wake from its reset in its own run")
     return state
 
 
@@ -240,9 +277,13 @@ def sleep_state(stores_one, vdd, flop_levels=None):
     0 V by .ic during the operating point, where it carries no current, and the high node is
     left free to settle at VDDA with the clamp.
     """
-    lines = ["* SLEEP STATE", *cell_state(stores_one)]
-    # Every node of a register's slave side is given, consistent with its state. Holding only
-    # the storage pair left the operating point unsolvable at ss_cold.
+    return ["* SLEEP STATE", *cell_state(stores_one), *flop_state(vdd, flop_levels)]
+
+
+def flop_state(vdd, flop_levels=None):
+    """Every node of each sequencer register's slave side, consistent with its stored level."""
+    lines = []
+    # Holding only the storage pair left the operating point unsolvable at ss_cold.
     for flop, level_now in (flop_levels or {}).items():
         node = f"xseq.{flop}"
         if level_now > vdd / 2:

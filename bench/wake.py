@@ -13,10 +13,14 @@ from host import BenchError, ns  # noqa: E402
 RELEASE_EDGE = 50e-9            # the clock restarts here; sleep_req falls just after it
 FLAT_MV = 10
 WORD = 0
-MAX_STEP = "200p"
+MAX_STEP = "500p"
+# The wake stopped ngspice at the default reltol while VDDP ramps, so the run starts tighter.
+# The direct Newton solve never converges from the sleep state, so the operating point goes
+# straight to gmin stepping. With itl1=1000 the failed attempt took most of the run's CPU time.
+ATTEMPTS = ["method=gear klu noopiter reltol=3e-4", "method=gear klu noopiter maxord=1"]
 
 
-def deck(header, netlist, folder, vdd, flops):
+def deck(header, netlist, folder, vdd, flops, options):
     release = RELEASE_EDGE + 1e-9
     first_read = RELEASE_EDGE + 4 * host.PERIOD
     stop = first_read + host.PERIOD - 0.5e-9
@@ -54,9 +58,7 @@ def deck(header, netlist, folder, vdd, flops):
                 'echo "wrong_bits = $&wrong"']
     control = host.settle_check(control, 10e-9, RELEASE_EDGE - 5e-9)
     saved = ["v(vdd)", "v(sleep_req)", "v(ready)", "v(xmem.vdda)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
-    # The direct Newton solve never converges from the sleep state, so the operating point goes
-    # straight to gmin stepping. With itl1=1000 the failed attempt took most of the run's CPU time.
-    lines += ["", ".options method=gear klu noopiter reltol=1e-4", ".save " + " ".join(saved), ".control", *control,
+    lines += ["", f".options {options}", ".save " + " ".join(saved), ".control", *control,
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -66,7 +68,8 @@ def main():
     try:
         host.kit_cells(folder, netlist)
         flops = host.sequencer_sleep_state(folder, header, netlist)
-        log = host.ngspice(folder, "wake", deck(header, netlist, folder, vdd, flops))
+        log, attempts = host.ngspice_settled(
+            folder, "wake", lambda options: deck(header, netlist, folder, vdd, flops, options), ATTEMPTS)
         drift = host.printed(log, "vdda_drift_mv")
         if drift > FLAT_MV:
             raise BenchError(f"VDDA moved {drift:.1f} mV before the release, so the start was not settled")
@@ -76,6 +79,7 @@ def main():
     for name in ("wake_ns", "vddp_short_pct", "vdda_short_pct", "q_iso_max_v", "wrong_bits", "vdda_sleep_v"):
         print(f"{name} = {host.printed(log, name):.4f}")
     print(f"vdda_drift_mv = {drift:.2f}")
+    print(f"solver_attempts = {attempts}")
     return 0
 
 

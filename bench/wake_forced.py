@@ -43,7 +43,7 @@ def clock():
             f"{ns(host.PERIOD)})", f"rclk clk_src clk {host.R_SOURCE}", f"cclk clk 0 {host.C_WIRE}"]
 
 
-def deck(header, netlist, folder, vdd):
+def deck(header, netlist, folder, vdd, options):
     stop = WINDOW_END + 0.1e-9
     cells = [(word, bit) for word in range(16) for bit in range(16)]
     # the host pins hold the forced write through the whole window
@@ -78,7 +78,7 @@ def deck(header, netlist, folder, vdd):
     control += ["let wl_max_mv = wl_max*1000", "let wen_max_mv = wen_max*1000",
                 'echo "wl_max_mv = $&wl_max_mv"', 'echo "wen_max_mv = $&wen_max_mv"',
                 'echo "flipped_cells = $&flipped"']
-    lines += ["", ".options method=gear klu", ".save " + " ".join(saved), ".control", *control,
+    lines += ["", f".options {options}", ".save " + " ".join(saved), ".control", *control,
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -87,13 +87,15 @@ def main():
     folder, header, netlist, vdd = host.environment()
     try:
         host.kit_cells(folder, netlist)
-        log = host.ngspice(folder, "wake_forced", deck(header, netlist, folder, vdd))
+        log, attempts = host.ngspice_settled(
+            folder, "wake_forced", lambda options: deck(header, netlist, folder, vdd, options))
         figures = {name: host.printed(log, name) for name in ("wl_max_mv", "wen_max_mv", "flipped_cells")}
     except BenchError as error:
         print(f"wake_forced: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"solver_attempts = {attempts}")
     return 0
 
 

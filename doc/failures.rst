@@ -191,3 +191,41 @@ The reported node ("sleep", ``xseq.xn10.net12``) was only the first free node of
 list, because every node was NaN when the run stopped. The sleep-state runs also wasted about
 70 s a run on a direct Newton solve that never converges from the sleep state, so they now use
 ``noopiter`` with the default reltol.
+
+Time step too small, narrowed down
+----------------------------------
+
+Two stops at the default reltol were taken apart on copies of their decks. The address bench
+at ss_cold stops at 112.39 ns as the sense tails turn on, and the second checkerboard run at tt
+stops at 523.1 ns while VDDP ramps after the release. Both are deterministic: the same instant
+comes back with the sparse solver in place of KLU, with ``vntol=1e-7`` and with ``itl4=50``, and
+no accepted point before the stop holds a node out of its range. Both get through at
+``reltol=3e-4`` and with backward Euler (``maxord=1``), at about 1.5 and 2 times the CPU time of
+the default. A copy of the kit's PSP model compiled without the term that couples the induced
+gate noise into the drain current got the address run through but not the wake, so that term
+is not the cause. A run that starts with ``uic`` from the powered state, to save the operating
+point, was no way out either: the kit's capacitors and the PSP devices have internal nodes that
+``uic`` starts at 0 V, VDDP fell to 0.13 V in the first step, and the run stopped at 2.8 ns at
+ss_cold.
+
+The cause inside ngspice is not found. Every whole-macro run now goes through
+``host.ngspice_settled``: it runs at the default reltol, and a run that stops on its time
+step is run again at ``reltol=3e-4`` and then with backward Euler. Any other failure ends the
+bench at once, every attempt keeps its deck and log, and each bench prints
+``solver_attempts``. The wake runs start at ``reltol=3e-4``, because the default stops there.
+
+Whole-macro runs over their CPU limit
+-------------------------------------
+
+At ``reltol=1e-4`` a read cycle of the whole macro took about 45 CPU-seconds. The second
+checkerboard run (sleep, wake and 16 reads) took 939 CPU-seconds with a 1 ns maximum step and
+over 1,100 with 200 ps, and the address bench (33 cycles) reached its 20-minute time-out at
+ff_hot and sf_cold. At the default reltol with a 1 ns maximum step the read bench took 100
+CPU-seconds against 203 before, with the access time 0.08 ns longer (2.20 against 2.12 ns at
+tt, -10 C). The second checkerboard run is now two runs, the wake and the 16 reads, with the
+read run starting from every cell, output latch and register as the wake run left it. The
+write run no longer goes through the reset wake: the sequencer's registers start at the levels
+of its awake state, taken from a short run of the sequencer alone. The address bench writes
+only words 1, 2, 4 and 8, each over its complement, so that every address bit is written at
+both values, and then reads all 16 words in pairs of complementary addresses (21 cycles in
+place of 33).
