@@ -14,8 +14,8 @@ riso iso_src iso_ao 1k
 ciso iso_ao 0 100f
 
 * HOST
-* One read of word 0 on the edge at 1 ns. The other inputs sit still from the start.
-vclk clk_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 9.9n 20n)
+* One read of word 0 on the edge at 0.3 ns. The other inputs sit still from the start.
+vclk clk_src 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 1k
 cclk clk 0 10f
 vce ce_src 0 {vdd}
@@ -50,9 +50,10 @@ cq q 0 20f
 xq_load q_load q vdd 0 sg13g2_inv_1
 
 * OTHER 15 COLUMNS
-* Each has its own precharge, write driver, sense amplifier and word-0 cell, so PRE_N, WEN, SAE
-* and WL0 see all 16. They share one bitline pair that carries 15 bitlines of wire, and their
-* cells all hold the same value, so the pair moves as one column would.
+* Each has its own precharge, sense amplifier and word-0 cell, so PRE_N, SAE and WL0 see all 16.
+* They share one bitline pair that carries 15 bitlines of wire, and their cells all hold the same
+* value, so the pair moves as one column would. Their write drivers are left out because WEN and
+* the data stay still in a read, which moves neither figure by more than 0.2 mV or 0.1 ps.
 xpre1 bl_other blb_other pre_n vddp precharge
 xpre2 bl_other blb_other pre_n vddp precharge
 xpre3 bl_other blb_other pre_n vddp precharge
@@ -68,21 +69,6 @@ xpre12 bl_other blb_other pre_n vddp precharge
 xpre13 bl_other blb_other pre_n vddp precharge
 xpre14 bl_other blb_other pre_n vddp precharge
 xpre15 bl_other blb_other pre_n vddp precharge
-xwrite1 bl_other blb_other wen dq1 vddp 0 write_driver
-xwrite2 bl_other blb_other wen dq2 vddp 0 write_driver
-xwrite3 bl_other blb_other wen dq3 vddp 0 write_driver
-xwrite4 bl_other blb_other wen dq4 vddp 0 write_driver
-xwrite5 bl_other blb_other wen dq5 vddp 0 write_driver
-xwrite6 bl_other blb_other wen dq6 vddp 0 write_driver
-xwrite7 bl_other blb_other wen dq7 vddp 0 write_driver
-xwrite8 bl_other blb_other wen dq8 vddp 0 write_driver
-xwrite9 bl_other blb_other wen dq9 vddp 0 write_driver
-xwrite10 bl_other blb_other wen dq10 vddp 0 write_driver
-xwrite11 bl_other blb_other wen dq11 vddp 0 write_driver
-xwrite12 bl_other blb_other wen dq12 vddp 0 write_driver
-xwrite13 bl_other blb_other wen dq13 vddp 0 write_driver
-xwrite14 bl_other blb_other wen dq14 vddp 0 write_driver
-xwrite15 bl_other blb_other wen dq15 vddp 0 write_driver
 xsense1 bl_other blb_other sae iso_ao q1 vddp 0 sense_amp
 xsense2 bl_other blb_other sae iso_ao q2 vddp 0 sense_amp
 xsense3 bl_other blb_other sae iso_ao q3 vddp 0 sense_amp
@@ -190,11 +176,19 @@ csae sae 0 14f
 + v(xsense9.hold)=0 v(xsense10.hold)=0 v(xsense11.hold)=0 v(xsense12.hold)=0 v(xsense13.hold)=0
 + v(xsense14.hold)=0 v(xsense15.hold)=0
 
-.options method=gear klu
+* OPERATING POINT AND TIME STEP
+* Every node that no .ic holds gets a nodeset at its idle level, typed out from a run at tt by
+* scripts/make_nodesets.py. The PSP devices have no voltage limiting, and without the nodesets
+* the first Newton solve never converged and gmin stepping took most of the run. A Newton step
+* that fails inside a latch decision is retried from the failed iterate and ends the run with
+* "timestep too small", so the step is held to 10 ps. The trapezoidal rule at 10 ps is within
+* 2 ps and 4 mV of a 2 ps step, where gear at 50 ps read 30 ps and 29 mV high at ss_cold.
+.include sae_margin.nodeset
+.options klu
 .save v(clk) v(vddp) v(wl0) v(wl15) v(sae) v(xcol.xsense.fire) v(bl) v(blb) v(q) v(xcol.xsense.sn) v(xcol.xsense.snb)
 .control
-tran 20p 4n 0 50p
-meas tran supply find v(vddp) at=0.5n
+tran 10p 3.2n 0 10p
+meas tran supply find v(vddp) at=0.2n
 let half = supply/2
 
 * WORD LINE TO TAIL
@@ -214,9 +208,9 @@ let split_mv = (snb_tail - sn_tail)*1000
 let bitline_split_mv = (blb_tail - bl_tail)*1000
 
 * READ RESULT AND THE WORD LINE OF THE LAST ADDRESS
-meas tran q_end find v(q) at=3.95n
+meas tran q_end find v(q) at=3.15n
 let wrong_bits = q_end gt half
-meas tran wrong_wl_v max v(wl15) from=1n to=4n
+meas tran wrong_wl_v max v(wl15) from=0.3n to=3.2n
 echo "margin_ns = $&margin_ns"
 echo "clk_to_wl_ns = $&clk_to_wl_ns"
 echo "split_mv = $&split_mv"
