@@ -182,7 +182,7 @@ csae sae 0 14f
 * the first Newton solve never converged and gmin stepping took most of the run. A Newton step
 * that fails inside a latch decision is retried from the failed iterate and ends the run with
 * "timestep too small", so the step is held to 10 ps. The trapezoidal rule at 10 ps is within
-* 2 ps and 4 mV of a 2 ps step, where gear at 50 ps read 30 ps and 29 mV high at ss_cold.
+* 3 ps and 4 mV of a 2 ps step, where gear at 50 ps read 30 ps and 29 mV high at ss_cold.
 .include sae_margin.nodeset
 .options klu
 .save v(clk) v(vddp) v(wl0) v(wl15) v(sae) v(xcol.xsense.fire) v(bl) v(blb) v(q) v(xcol.xsense.sn) v(xcol.xsense.snb)

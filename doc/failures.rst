@@ -191,3 +191,44 @@ The reported node ("sleep", ``xseq.xn10.net12``) was only the first free node of
 list, because every node was NaN when the run stopped. The sleep-state runs also wasted about
 70 s a run on a direct Newton solve that never converges from the sleep state, so they now use
 ``noopiter`` with the default reltol.
+
+Operating point found only by gmin stepping
+-------------------------------------------
+
+Every run of the margin bench spent 20 to 45 CPU-seconds in its operating point. The first
+Newton solve failed after its 100 iterations (and after 1,000 with ``itl1=1000``), and dynamic
+gmin stepping took another 1,100. The kit's PSP devices carry no voltage limiting, so Newton
+from zero volts does not converge on a chain of gates: a deck of five kit inverters in series
+already needs gmin stepping, while three converge in 12 iterations. Partial nodesets on the named
+nets of our own blocks did not help, because the kit cells' internal nodes form the same
+chains. The margin bench now includes ``bench/sae_margin.nodeset``, a nodeset for every node that
+no ``.ic`` holds, typed out by ``scripts/make_nodesets.py`` from the operating point of a run at
+tt as a share of VDD. The operating point of an ss_cold mismatch sample then takes 8 iterations
+and lands within 1 mV of the gmin-stepping solution. Source stepping, spice3 gmin stepping and
+``optran`` were tried and were slower or wrong.
+
+Margin runs stopped at the latch decision
+-----------------------------------------
+
+Three of 30 samples at ss_cold (11, 12 and 21) and one at ff_hot (12) stopped with "timestep too
+small" some 60 ps after the tail turned on, with the step at its 50 ps maximum until then. The
+stop is numerical. The sample finishes with a 10 ps step, with the trapezoidal rule at 50 ps, or
+with the 15 load cells left out, and no cell flips and no node is undefined. The PSP devices
+are evaluated at the latest Newton iterate (``CKTrhsOld``) with no prediction of their own, and
+ngspice does not restore it when it rejects a step, so a Newton step that fails inside the
+regeneration of the 16 latches is retried from the failed iterate at every smaller step.
+``itl4=100`` gives exactly the same iteration count and stop, and ``swign=0`` in a copy of the
+model cards (no induced gate noise on the PSP noise node) stops at the same instant, which
+clears the noise node. The shortest run that shows it is sample 11 at ss_cold with the
+nodesets, 24 CPU-seconds.
+
+The bench now uses the trapezoidal rule with a 10 ps maximum step, and all 60 samples finish.
+
+Margin figures read high at a 50 ps step
+----------------------------------------
+
+With gear at a 50 ps step both figures came out optimistic, because the integration slows the
+edges of the delay chains and the coupling into the isolated sense nodes. At ss_cold nominal
+the margin read 0.531 ns and the split 251 mV against 0.500 ns and 222 mV at a 2 ps step, and at
+tt 0.329 ns and 302 mV against 0.311 ns and 263 mV. Gear at 10 ps was still 8 ps and 11 mV high at
+tt. The trapezoidal rule at 10 ps is within 3 ps and 4 mV of the 2 ps step at both corners.

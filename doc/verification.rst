@@ -61,8 +61,9 @@ Benches
        ``resolve_ns``
    * - ``sae_margin``
      - Control block, decoder and one column with its 16 cells, with 15 more columns of
-       precharge, write driver, sense amplifier and one cell as loads. A read of word 0 follows
-       a read of word 15, so the address changes while CE stays high.
+       precharge, sense amplifier and one cell as loads. A read of word 0 follows a read of
+       word 15, so the address changes while CE stays high. Every free node starts from a
+       nodeset (``bench/sae_margin.nodeset``), and the trapezoidal rule runs at a 10 ps step.
      - ``margin_ns`` (word line at 50% to the tail conducting), ``split_mv`` (sense nodes when
        the tail conducts), ``clk_to_wl_ns``, ``wrong_bits``
    * - ``sa_resolve``
@@ -172,7 +173,7 @@ the whole ``.ci/run``.
      - 26 s
    * - ``sae_margin``
      - 60
-     - 20 to 40 s, most of it the operating point
+     - 19 to 20 s (5 s reading the netlist, 1 s the operating point)
    * - ``snm_hold``
      - 150
      - 6 s a sample

@@ -59,8 +59,8 @@ corners named.
 | Sense-amplifier offset sigma (project row) | at most 12 mV | 8.99 mV | ff_hot |
 | Sense-amplifier offset, mean plus and less 3 sigma (project rows) | within 60 mV | +27.5 and -26.6 mV | sf_cold, ff_hot |
 | Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot |
-| Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | listed: 4 of 60 runs stop in ngspice | see `signoff/pending` |
-| Weak-cell split at the tail's turn-on (project row) | at least 120 mV | listed: the same runs stop | see `signoff/pending` |
+| Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.204 ns at ff_hot, 0.460 ns at ss_cold (rerun, 30 samples each, every run finished) | ff_hot |
+| Weak-cell split at the tail's turn-on (project row) | at least 120 mV | 155.3 mV at ss_cold, 234.0 mV at ff_hot (rerun, 30 samples each) | ss_cold |
 | Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | listed: 5 of 8 samples finish, each with 0 bits | see `signoff/pending` |
 | Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner |
 
