@@ -232,3 +232,13 @@ edges of the delay chains and the coupling into the isolated sense nodes. At ss_
 the margin read 0.531 ns and the split 251 mV against 0.500 ns and 222 mV at a 2 ps step, and at
 tt 0.329 ns and 302 mV against 0.311 ns and 263 mV. Gear at 10 ps was still 8 ps and 11 mV high at
 tt. The trapezoidal rule at 10 ps is within 3 ps and 4 mV of the 2 ps step at both corners.
+
+Whole-macro read under mismatch
+-------------------------------
+
+Three of 8 samples of ``read`` at ss_cold stopped, in the operating point or a few ns into the
+run, while no clock edge had come yet. The registers and clock gates of the control block were
+free in that operating point, which gmin stepping reached from a zero guess. The read deck now
+includes ``bench/read.nodeset``, typed out from a run at tt and -10 C in the same way as the
+margin bench, and every one of the 8 samples reaches its operating point without gmin stepping
+and reads 0 wrong bits (access 2.60 to 2.67 ns).

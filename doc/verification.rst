@@ -158,7 +158,7 @@ the whole ``.ci/run``.
      - 7 to 8 minutes, tt and ss_cold
    * - ``read``
      - 18
-     - 1.6 to 2.3 minutes nominal; a mismatch run that stops can take 5
+     - 2.8 minutes on average over the 10 runs at ss_cold, with the machine shared
    * - ``wake``
      - 5
      - about 2 minutes

@@ -29,12 +29,14 @@ def first_writes(cycles):
     return contents
 
 
-def deck(title, cycles, saved, stop, max_step, control, contents=None, options=""):
+def deck(title, cycles, saved, stop, max_step, control, contents=None, options="", start=()):
     contents = contents or first_writes(cycles)
     lines = [title, GENERATED, "", *host.INCLUDES, ""]
     lines += awake() + [""] + host.clock() + [""] + host.host_sources(cycles) + [""]
     lines += host.macro() + [""]
     lines += host.awake_state(lambda word, bit: (contents[word] >> bit) & 1) + [""]
+    if start:
+        lines += [*start, ""]
     lines += [(".options method=gear klu " + options).strip(), ".save " + " ".join(saved), ".control",
               f"tran 50p {ns(stop)} 0 {max_step}", "meas tran supply find v(vdd) at=1n",
               "let half = supply/2"]
@@ -97,8 +99,11 @@ def read_bench():
                 'echo "vddp_droop_mv = $&vddp_droop_mv"', 'echo "wrong_bits = $&wrong"']
     contents = {word: words.get(word, host.checkerboard(word)) for word in range(16)}
     # The default reltol stopped one nominal read at tt, 70 C, as the first SAE fired.
+    # Every register, clock gate and gate output gets a nodeset at its idle level, so the first
+    # Newton solve converges and no register comes up undecided under mismatch.
+    start = ["* IDLE STATE", "* Typed out from a run at tt by scripts/make_nodesets.py.", ".include read.nodeset"]
     return deck("read access, clock to Q of every column for both data values",
-                cycles, saved, stop, "100p", control, contents, "reltol=1e-4")
+                cycles, saved, stop, "100p", control, contents, "reltol=1e-4", start)
 
 
 def active_bench():

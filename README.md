@@ -61,7 +61,7 @@ corners named.
 | Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot |
 | Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.204 ns at ff_hot, 0.460 ns at ss_cold (rerun, 30 samples each, every run finished) | ff_hot |
 | Weak-cell split at the tail's turn-on (project row) | at least 120 mV | 155.3 mV at ss_cold, 234.0 mV at ff_hot (rerun, 30 samples each) | ss_cold |
-| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | listed: 5 of 8 samples finish, each with 0 bits | see `signoff/pending` |
+| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each of the 8, access 2.60 to 2.67 ns (rerun) | ss_cold |
 | Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner |
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
