@@ -236,8 +236,8 @@ tt. The trapezoidal rule at 10 ps is within 3 ps and 4 mV of the 2 ps step at bo
 Whole-macro read under mismatch
 -------------------------------
 
-Three of 8 samples of ``read`` at ss_cold stopped, in the operating point or a few ns into the
-run, while no clock edge had come yet. The registers and clock gates of the control block were
+In an earlier run three of 8 samples of ``read`` at ss_cold stopped, in the operating point or
+a few ns into the run, before the first clock edge. The registers and clock gates of the control block were
 free in that operating point, which gmin stepping reached from a zero guess. The read deck now
 includes ``bench/read.nodeset``, typed out from a run at tt and -10 C in the same way as the
 margin bench, and every one of the 8 samples reaches its operating point without gmin stepping
