@@ -142,14 +142,15 @@ def address_bench():
     control = ["let wrong = 0"]
     for index, word in enumerate(reads):
         control += check_word(host.edge_time(len(written) + index) + host.PERIOD - 1e-9, value[word])
-    control += ['echo "errors = $&wrong"']
+    control += ['echo "wrong_bits = $&wrong"']
     contents = {word: value[word] ^ (0xFFFF if word in written else 0) for word in range(16)}
     return deck("address decoding, word k holds k in every nibble", cycles, saved, stop, control, contents)
 
 
-BENCHES = {"read": (read_bench, ["access_ns", "split_mv", "vddp_droop_mv", "wrong_bits"]),
-           "active": (active_bench, ["i_avg_ua"]),
-           "address": (address_bench, ["errors"])}
+# figures as printed, and the names they are echoed under in the deck
+BENCHES = {"read": (read_bench, {name: name for name in ("access_ns", "split_mv", "vddp_droop_mv", "wrong_bits")}),
+           "active": (active_bench, {"i_avg_ua": "i_avg_ua"}),
+           "address": (address_bench, {"errors": "wrong_bits"})}
 
 
 def main():
@@ -161,7 +162,7 @@ def main():
         includes = host.project_includes(header, netlist, folder)
         build = bench()
         log, attempts = host.ngspice_settled(folder, name, lambda options: build(includes, options))
-        values = {figure: host.printed(log, figure) for figure in figures}
+        values = {figure: host.printed(log, echoed) for figure, echoed in figures.items()}
     except BenchError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

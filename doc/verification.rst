@@ -15,14 +15,19 @@ Benches
      - What it runs
      - Figures
    * - ``checkerboard``, ``checkerboard_inverse``
-     - Two transients of the whole macro with the sequencer netlist. The first resets the
-       sequencer, writes the pattern to all 16 words and enters sleep. The second starts from
-       the settled sleep state holding what the first left in every cell and sequencer
-       register, sleeps 500 ns with the clock stopped, releases, and reads all 16 words.
+     - Three transients of the whole macro with the sequencer netlist. The write run starts
+       awake, with the sequencer's registers at the levels of its awake state (from a short run
+       of the sequencer alone), writes the pattern to all 16 words and enters sleep. The wake
+       run starts from the settled sleep state holding what the write run left in every cell
+       and sequencer register, sleeps 500 ns with the clock stopped, releases, and ends once
+       READY is high, 2 ns before the first read. The read run starts from every cell, output
+       latch and register at the level the wake run left it, and reads all 16 words.
      - ``errors``, ``write_wrong_bits``, ``vdda_sleep_v``, ``vdda_drift_mv``
    * - ``address``
-     - Word k is written with k in every nibble, all 16 words first, then all 16 are read
-       back. Each word starts as the complement of its first write.
+     - Words 1, 2, 4 and 8 start as the complement of their address in every nibble and are
+       written with it, so every address bit is written at both values. Then all 16 words are
+       read in pairs of complementary addresses (0, 15, 1, 14 and so on), so every address line
+       and every Q changes on each read.
      - ``errors``
    * - ``read``
      - Words 3 and 12 start holding a pattern and its inverse and are read three times in
@@ -79,10 +84,19 @@ during the operating point of the transient and leaving VDDA and every other nod
 benches check that VDDA moves by at most 10 mV over the sleep window, and a run that fails this
 exits with an error instead of printing a figure.
 
-The awake benches (``read``, ``address``, ``active``) and the write run of each checkerboard start
-powered. VDDP, VDDA, the header gate and the SLEEP and ISO buffers are held by ``.ic`` during the
-operating point, and every cell is decided by holding its low node at 0 V. Without this some
-mismatch draws at ss_cold had no operating point, and the nominal cells came up metastable.
+The awake benches (``read``, ``address``, ``active``, all in ``bench/awake.py``) and the write
+run of each checkerboard start powered. VDDP, VDDA, the header gate, the SLEEP and ISO buffers,
+the output latches and both nodes of every cell are held by ``.ic`` during the operating point.
+The awake benches also include ``bench/awake.nodeset``, the idle level of every other node, so
+the first Newton solve converges without gmin stepping. Without these some mismatch draws at
+ss_cold had no operating point, and the nominal cells came up metastable.
+
+Every whole-macro run goes through ``host.ngspice_settled``. It runs at the default reltol with
+a 1 ns maximum step, and a run that ngspice stops on its time step is run again at
+``reltol=3e-4`` and then with backward Euler (``maxord=1``). The wake runs start at
+``reltol=3e-4``. Each bench prints ``solver_attempts``, and every attempt keeps its deck and log.
+At the default reltol the access time comes out about 0.1 ns longer than at ``reltol=1e-4``
+with a 100 ps step (2.77 against 2.62 ns at ss_cold).
 
 Mismatch runs
 -------------
