@@ -190,8 +190,7 @@ the shortest run we could find, on the first cut, before its fix.
        buffers held by ``.ic`` during the operating point, the output latches cleared as ISO
        leaves them, and every cell decided. The margin bench gives every node of each register
        loop.
-     - ``read_mismatch``. Two of 8 ``wake`` samples at ss_cold and 3 of 30 ``sae_margin``
-       samples at ss_cold still stop in the transient (open, see ``signoff/pending``).
+     - ``read_mismatch`` (8 of 8 finish). Later runs showed two more causes, entries 20 and 21.
    * - 19
      - Read access took the first crossing of half-rail, which a glitch can satisfy. The review
        table gave the clamp as 0.3/1 um. VDDP droops about 80 mV at every read at ss_cold against
@@ -201,3 +200,28 @@ the shortest run we could find, on the first cut, before its fix.
        comes at the latch firing and the Q edges, not at precharge, and it is printed by
        ``read`` as ``vddp_droop_mv``. It is not mended yet (open).
      - ``read_access``; the droop stands in ``signoff/pending``.
+   * - 20
+     - The operating point of every bench with the control block was found only by gmin
+       stepping (20 to 45 CPU-seconds a run), because Newton from zero volts does not converge
+       on chains of kit gates, and under mismatch it left registers free in 3 of 8 ``read``
+       samples at ss_cold. The margin bench also stopped in 4 of 60 samples some 60 ps after
+       the tail turned on, and read its margin 30 ps and its split 29 mV high at a 50 ps gear
+       step.
+     - serious
+     - Nodesets of the idle state for every node that no ``.ic`` holds
+       (``bench/sae_margin.nodeset``, ``bench/awake.nodeset``, typed out by
+       ``scripts/make_nodesets.py``), and the trapezoidal rule at a 10 ps step in the margin
+       bench.
+     - ``sae_margin`` and ``weak_cell_split`` (60 of 60 samples finish), ``read_mismatch``.
+   * - 21
+     - The whole-macro runs stopped at the default reltol at fixed instants (the first latch
+       firing of ``address`` at ss_cold, the VDDP ramp of the checkerboard wake at tt), and at
+       ``reltol=1e-4`` they cost about 45 CPU-seconds a cycle, so the second checkerboard run
+       took 939 CPU-seconds and ``address`` reached its time-out.
+     - serious
+     - Each run tries the default reltol, then ``reltol=3e-4``, then backward Euler, and moves on
+       only when ngspice stops on its time step. The checkerboard read is a run of its own from
+       the state the wake left, the write run starts awake, and ``address`` writes one word per
+       address bit over its complement before reading all 16.
+     - Every function, read, address, wake and active row; ``solver_attempts`` in each bench's
+       output.
