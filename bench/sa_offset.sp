@@ -1,19 +1,21 @@
 sense amplifier offset by bisection and resolve time
 
-* The bitlines sit 60 mV below VDD with dv split evenly between them, so dv = 120 mV is
-* exactly the read of a weak cell with BL at VDD.
-.param dv=0
-
+* The bitlines sit 60 mV below VDD with the split dv shared evenly between them, so
+* dv = 120 mV is exactly the read of a weak cell with BL at VDD.
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddp_source vddp_in 0 {vdd}
 rvddp vddp_in vddp 10
 
 * BITLINES
-vbl_source bl_in 0 {vdd-0.06+dv/2}
+* The split sources are set by alter, which keeps the parsed circuit and its mismatch draws
+* where alterparam and reset would parse the whole deck again for every step.
+vbl_source bl_mid 0 {vdd-0.06}
+vbl_split bl_in bl_mid 0
 rbl bl_in bl 100k
 cbl bl 0 25f
-vblb_source blb_in 0 {vdd-0.06-dv/2}
+vblb_source blb_mid 0 {vdd-0.06}
+vblb_split blb_in blb_mid 0
 rblb blb_in blb 100k
 cblb blb 0 25f
 
@@ -34,21 +36,22 @@ save v(sae) v(vddp) v(xsa.sn) v(xsa.snb)
 
 * BISECTION
 * Twelve halvings of the 200 mV bracket leave 0.05 mV. The decision is read from the sense
-* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step.
+* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step. A 10 ps
+* step gives the same trip point as 2 ps, and a 20 ps step moves it by up to 0.2 mV.
 set low = -0.1
 set high = 0.1
 repeat 12
   let middle = ($low + $high)/2
-  set dv_try = "$&middle"
-  alterparam dv = $dv_try
-  reset
-  tran 5p 2n
+  let side = middle/2
+  alter vbl_split dc = $&side
+  alter vblb_split dc = -$&side
+  tran 10p 2n
   let last = length(v(xsa.sn)) - 1
   let decision = v(xsa.sn)[last] - v(xsa.snb)[last]
   if decision > 0
-    set high = "$dv_try"
+    set high = "$&middle"
   else
-    set low = "$dv_try"
+    set low = "$&middle"
   end
   destroy all
 end
@@ -60,11 +63,10 @@ echo "offset_mv = $&offset"
 * the offset must leave the sense nodes at least half the supply apart and with opposite
 * signs. A sample that fails prints a gap of 0.
 let trip = ($low + $high)/2
-let above = trip + 0.002
-set dv_try = "$&above"
-alterparam dv = $dv_try
-reset
-tran 5p 2n
+let side = (trip + 0.002)/2
+alter vbl_split dc = $&side
+alter vblb_split dc = -$&side
+tran 10p 2n
 let last = length(v(xsa.sn)) - 1
 let gap_above = v(xsa.sn)[last] - v(xsa.snb)[last]
 let supply = v(vddp)[last]
@@ -72,11 +74,10 @@ set gap_high = "$&gap_above"
 set level = "$&supply"
 destroy all
 let trip = ($low + $high)/2
-let below = trip - 0.002
-set dv_try = "$&below"
-alterparam dv = $dv_try
-reset
-tran 5p 2n
+let side = (trip - 0.002)/2
+alter vbl_split dc = $&side
+alter vblb_split dc = -$&side
+tran 10p 2n
 let last = length(v(xsa.sn)) - 1
 let gap_below = v(xsa.sn)[last] - v(xsa.snb)[last]
 let smaller = $gap_high
@@ -87,9 +88,9 @@ echo "apart_pct = $&apart_pct"
 destroy all
 
 * RESOLVE TIME AT THE DESIGN SPLIT
-alterparam dv = 0.12
-reset
-tran 5p 2n
+alter vbl_split dc = 0.06
+alter vblb_split dc = -0.06
+tran 10p 2n
 let half = v(xsa.sn)[0]/2
 meas tran sae_rise when v(sae)=$&half rise=1 > /dev/null
 meas tran latch_fall when v(xsa.snb)=$&half fall=1 > /dev/null
