@@ -54,14 +54,29 @@ def sleep_deck(header, netlist):
 
     # A guess for VDDA halves the iterations of the operating point. The low nodes stay held
     # if the solver drops it.
-    lines += ["", ".nodeset v(vdda)={vdd-0.45}", ".options klu", ".control", "tran 1n 2n 0 1n",
-              "let last = length(time) - 1", "let vdda_start = v(vdda)[0]", 'echo "vdda_start = $&vdda_start"']
-    for word, bit in cells:
-        for side in ("q", "qb"):
-            name = f"xcell_{word}_{bit}_{side}"
-            lines += [f"let {name} = v(xcell_{word}_{bit}.{side})[last]", f'echo "{name} = $&{name}"']
-    lines += [".endc", ".end"]
+    lines += ["", ".nodeset v(vdda)={vdd-0.45}", ".options klu"]
+
+    # Only the cell nodes are saved, and they are written out in one table. A let and an echo
+    # for each node of the whole saved plot took longer than the operating point.
+    nodes = " ".join(f"v(xcell_{word}_{bit}.{side})" for word, bit in cells for side in ("q", "qb"))
+    lines += [f".save v(vdda) {nodes}", ".control", "tran 1n 2n 0 1n",
+              "let vdda_start = v(vdda)[0]", 'echo "vdda_start = $&vdda_start"',
+              "set wr_singlescale", "set wr_vecnames", f"wrdata cells.txt {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def cell_levels(path):
+    """Last row of the cell table, by node name."""
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError:
+        raise BenchError("sleep: the cell table was not written") from None
+    if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
+        raise BenchError("sleep: the cell table is incomplete")
+    try:
+        return dict(zip(rows[0], map(float, rows[-1])))
+    except ValueError:
+        raise BenchError("sleep: the cell table holds a value that is not a number") from None
 
 
 def butterfly_deck(header, netlist, vdda):
@@ -105,11 +120,15 @@ def retention_voltage(folder, header, netlist):
     log = ngspice(folder, "sleep", sleep_deck(header, netlist))
     vdda = printed(log, "vdda_start")
 
+    levels = cell_levels(folder / "cells.txt")
     lost = []
     for word in range(WORDS):
         for bit in range(BITS):
-            q = printed(log, f"xcell_{word}_{bit}_q")
-            qb = printed(log, f"xcell_{word}_{bit}_qb")
+            try:
+                q = levels[f"v(xcell_{word}_{bit}.q)"]
+                qb = levels[f"v(xcell_{word}_{bit}.qb)"]
+            except KeyError:
+                raise BenchError(f"sleep: cell at word {word} bit {bit} missing from the cell table") from None
             held = q - qb if stores_one(word, bit) else qb - q
             if held < vdda / 2:
                 lost.append((word, bit))
