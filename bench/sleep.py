@@ -18,7 +18,7 @@ FLAT_MV = 10
 def deck(header, netlist, folder, vdd):
     lines = ["sleep current of the macro holding a checkerboard", *host.sleeping_macro(header, netlist, folder)]
     lines += host.sleep_state(stores_one, vdd)
-    control = [f"tran 1n {ns(STOP)} 0 20n",
+    control = [f"tran 10n {ns(STOP)} 0 50n",
                f"meas tran current avg i(vdd) from={ns(START)} to={ns(END)}",
                "let i_sleep_na = -current*1e9", 'echo "i_sleep_na = $&i_sleep_na"',
                f"meas tran vddp_sleep find v(xmem.vddp) at={ns(END)}", 'echo "vddp_sleep_v = $&vddp_sleep"']
@@ -27,7 +27,7 @@ def deck(header, netlist, folder, vdd):
     # Newton from the zero guess never converges here, so noopiter skips its 100 iterations and
     # goes straight to gmin stepping, which lands on the DC point. A nodeset on VDDA converged
     # in a few iterations, but stopped about 0.5 mV short on this high-impedance node, and VDDA
-    # then crept through the window. The state is static, so 20 ns steps cover the window.
+    # then crept through the window. The state is static, so 50 ns steps cover the window.
     lines += ["", ".options method=gear klu noopiter", ".save v(xmem.vdda) v(xmem.vddp) i(vdd)", ".control",
               *control, ".endc", ".end", ""]
     return "\n".join(lines)
