@@ -35,12 +35,14 @@ xload q_load q vdd 0 sg13g2_inv_1
 save v(sae) v(vddp) v(xsa.sn) v(xsa.snb)
 
 * BISECTION
-* Twelve halvings of the 200 mV bracket leave 0.05 mV. The decision is read from the sense
-* nodes 1.7 ns after SAE, long enough to leave metastability even at the last step. A 10 ps
-* step gives the same trip point as 2 ps, and a 20 ps step moves it by up to 0.2 mV.
-set low = -0.1
-set high = 0.1
-repeat 12
+* Eleven halvings of the 100 mV bracket leave 0.05 mV. An offset beyond 50 mV ends at the edge
+* of the bracket, where the regeneration check below finds no change of sign and fails. The
+* decision is read from the sense nodes 1.7 ns after SAE, long enough to leave metastability
+* even at the last step. A 10 ps step gives the same trip point as 2 ps, and a 20 ps step
+* moves it by up to 0.2 mV.
+set low = -0.05
+set high = 0.05
+repeat 11
   let middle = ($low + $high)/2
   let side = middle/2
   alter vbl_split dc = $&side
