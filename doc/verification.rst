@@ -169,16 +169,16 @@ the whole ``.ci/run``.
      - 3.5 minutes
    * - ``sleep``
      - 15
-     - 26 s
+     - 21 s, most of it the netlist and the operating point
    * - ``sae_margin``
      - 60
      - 20 to 40 s, most of it the operating point
    * - ``snm_hold``
      - 150
-     - 6 s a sample
+     - 4.9 s a sample, about 3 s of it reading the 256-cell array
    * - ``sa_offset``
      - 150
-     - 5 s a sample
+     - 2.3 s a sample
    * - ``snm_read``, ``write``
      - 150 each
      - 0.3 s a sample
