@@ -198,8 +198,9 @@ the shortest run we could find, on the first cut, before its fix.
      - minor
      - Access is the last crossing before the sample point. The table is mended. The droop
        comes at the latch firing and the Q edges, not at precharge, and it is printed by
-       ``read`` as ``vddp_droop_mv``. It is not mended yet (open).
-     - ``read_access``; the droop stands in ``signoff/pending``.
+       ``read`` as ``vddp_droop_mv``. Six decoupling plates (about 22 pF) and a 120 um header
+       bring it near 50 mV; at the fast corners it stays a few mV over (open).
+     - ``read_access``; the droop stands in ``signoff/pending`` with its figures.
    * - 20
      - The operating point of every bench with the control block was found only by gmin
        stepping (20 to 45 CPU-seconds a run), because Newton from zero volts does not converge

@@ -280,3 +280,40 @@ of its awake state, taken from a short run of the sequencer alone. The address b
 only words 1, 2, 4 and 8, each over its complement, so that every address bit is written at
 both values, and then reads all 16 words in pairs of complementary addresses (21 cycles in
 place of 33).
+Sleep current read off a point short of DC
+------------------------------------------
+
+A nodeset on VDDA made the sleep bench's first Newton solve converge in 13 iterations at
+ff_hot, but it stopped 0.5 mV low on this high-impedance node. VDDA then crept 0.09 mV over the
+window and the current read 0.26% high. Source stepping read 0.337 nA against 0.255 nA at
+ss_cold, and at ``reltol=1e-4`` every stepping method failed there. The bench goes straight to
+gmin stepping (``noopiter``), which lands on the DC point, and the window is sampled on 50 ns
+steps because nothing moves in it.
+
+Sequencer delays late
+---------------------
+
+The sequencer's transistor bench ran at a fixed 200 ps step with the default trtol, and every
+printed delay came out 25 to 50 ps late against a 20 ps reference step. It now runs at
+``trtol=1`` with a 1 ns maximum step, within 5 ps of the reference. No row judges these delays.
+
+Hold bench spent its time printing
+----------------------------------
+
+The hold bench's array run printed each of its 512 cell nodes with a ``let`` and an ``echo`` over
+the whole saved plot, which took about 1.5 s a run, more than its operating point. It now saves
+only VDDA and the cell nodes and writes them in one table, which the bench reads back and
+checks for every node.
+
+VDDP sag at the read
+--------------------
+
+The read bench prints the sag of VDDP from just before the edge over the cycle. With three
+decoupling plates (about 11 pF) and the 80 um header it was 72 mV at ss_cold and 83 to 88 mV at
+fs_hot, against the plan's 50 mV. The sag does not come at precharge, as the plan expected, but
+at the latch firing and the 16 Q edges. Four plates gave 61 mV at ss_cold and a 160 um header
+55 mV. Six plates gave 46 mV at ss_cold and 53 to 55 mV at fs_hot, six with a 120 um header 49 to
+51 mV at fs_hot, and seven with it 44 to 46 mV at fs_hot but 51 to 54 mV at ff_hot, where the Q
+edges are fastest. The design keeps six plates and the 120 um header, which adds about 5 nA of
+header leakage at ff_hot (165.2 against 160.1 nA). The sag stays a little over 50 mV at the
+fast corners and is listed.

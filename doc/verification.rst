@@ -106,8 +106,13 @@ ff_hot, the sense-enable margin and the weak-cell split 30 at ss_cold and ff_hot
 whole-macro read 8 at ss_cold. The other three corners of the margin bench were run outside CI
 with 8 samples each, on the sense-enable design before the settle delay was added (mean less 3
 sigma of the word line to the tail: tt 0.31 ns, sf_cold 0.39 ns, fs_hot 0.39 ns; split tt
-239 mV, sf_cold 184 mV, fs_hot 234 mV). Runs that stop in ngspice are listed in
-``signoff/pending`` with the figures of the runs that finished.
+239 mV, sf_cold 184 mV, fs_hot 234 mV). Those three corners were not run again on the
+present margin bench.
+
+Every sample of these rows finishes now. The wake bench has no mismatch row, and was run once
+outside CI under 8 samples at ss_cold (``signoff sim signoff/buka.toml wake --corner ss_cold
+--samples 8``, schematic, before the VDDP decoupling was enlarged): every sample woke in 81.64
+to 81.69 ns with 0 wrong bits, each on its first set of solver options.
 
 Crossing runs
 -------------
