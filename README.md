@@ -98,7 +98,7 @@ or `SIGNOFF ERROR`. Single benches run as `make BENCH CORNER=ss_cold`, which cal
 |---|---|
 | `netlist/` | One subcircuit a file. `row_decoder.spice` is typed out by `scripts/row_decoder.py` and `buka_sequencer.spice` by `scripts/sequencer_spice.py` from the Yosys netlist |
 | `rtl/buka_sequencer.sv` | Sleep and wake sequencer |
-| `bench/` | ngspice decks and command benches. `read.sp`, `active.sp` and `address.sp` are typed out by `scripts/make_benches.py` |
+| `bench/` | ngspice decks and command benches. The whole-macro benches share `host.py`; `awake.nodeset` and `sae_margin.nodeset` are typed out by `scripts/make_nodesets.py` from a run at tt |
 | `buka/snm.py` | SNM from a 45-degree rotated butterfly |
 | `tests/` | pytest tests with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
