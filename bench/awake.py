@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import host  # noqa: E402
-from host import BenchError, ns  # noqa: E402
+from host import ns  # noqa: E402
 
 PATTERN = 0xA5C3
 MAX_STEP = "1n"             # the edges set the step; a shorter cap only added timepoints
@@ -157,19 +157,16 @@ def main():
     name = sys.argv[1]
     bench, figures = BENCHES[name]
     folder, header, netlist, vdd = host.environment()
-    try:
+
+    def work():
         host.kit_cells(folder, netlist)
         includes = host.project_includes(header, netlist, folder)
         build = bench()
         log, attempts = host.ngspice_settled(folder, name, lambda options: build(includes, options))
         values = {figure: host.printed(log, echoed) for figure, echoed in figures.items()}
-    except BenchError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    for figure, value in values.items():
-        print(f"{figure} = {value:.6g}")
-    print(f"solver_attempts = {attempts}")
-    return 0
+        return {**values, "solver_attempts": str(attempts)}
+
+    return host.run_bench(name, work, ".6g")
 
 
 if __name__ == "__main__":

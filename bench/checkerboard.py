@@ -149,7 +149,8 @@ def main():
     args = parser.parse_args()
 
     folder, header, netlist, vdd = host.environment()
-    try:
+
+    def work():
         host.kit_cells(folder, netlist)
         awake_flops = host.sequencer_sleep_state(folder, header, netlist, asleep=False)
         log, attempts = host.ngspice_settled(
@@ -176,17 +177,10 @@ def main():
         log, more = host.ngspice_settled(
             folder, "read", lambda options: read_deck(header, netlist, folder, args.inverse, awake, options))
         attempts += more
-        wrong = host.printed(log, "wrong_bits")
-    except BenchError as error:
-        print(f"checkerboard: {error}", file=sys.stderr)
-        return 1
+        return {"errors": f"{host.printed(log, 'wrong_bits'):.0f}", "write_wrong_bits": str(stored),
+                "vdda_sleep_v": vdda_sleep, "vdda_drift_mv": f"{drift:.2f}", "solver_attempts": str(attempts)}
 
-    print(f"errors = {wrong:.0f}")
-    print(f"write_wrong_bits = {stored}")
-    print(f"vdda_sleep_v = {vdda_sleep:.4f}")
-    print(f"vdda_drift_mv = {drift:.2f}")
-    print(f"solver_attempts = {attempts}")
-    return 0
+    return host.run_bench("checkerboard", work)
 
 
 if __name__ == "__main__":

@@ -154,6 +154,30 @@ def ngspice_settled(folder, name, build, attempts=None):
     raise BenchError(f"{name}: no solver options given")
 
 
+def deck_end(options, saved, control):
+    """The options, saved vectors and control block that close a whole-macro deck."""
+    return ["", f".options {options}", ".save " + " ".join(saved), ".control", *control,
+            ".endc", ".end", ""]
+
+
+def run_bench(name, work, digits=".4f"):
+    """Runs work() of a command bench and prints each figure it returns as 'name = value'.
+
+    work returns its figures by name, a number or a string already formatted. A BenchError
+    goes to stderr and the bench exits 1, so that no figure is printed from a failed run.
+    """
+    import sys
+
+    try:
+        figures = work()
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value if isinstance(value, str) else format(value, digits)}")
+    return 0
+
+
 def printed(log, name):
     for line in log.splitlines():
         left, _, right = line.partition("=")

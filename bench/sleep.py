@@ -39,21 +39,19 @@ def stores_one(word, bit):
 
 def main():
     folder, header, netlist, vdd = host.environment()
-    try:
+
+    def work():
         host.kit_cells(folder, netlist)
         log = host.ngspice(folder, "sleep", deck(header, netlist, folder, vdd))
         drift = host.printed(log, "vdda_drift_mv")
         if drift > FLAT_MV:
             raise BenchError(f"VDDA moved {drift:.1f} mV while averaging, so the start was not settled")
-        current = host.printed(log, "i_sleep_na")
-    except BenchError as error:
-        print(f"sleep: {error}", file=sys.stderr)
-        return 1
-    print(f"i_sleep_na = {current:.3f}")
-    print(f"vdda_sleep_v = {host.printed(log, 'vdda_sleep_v'):.4f}")
-    print(f"vddp_sleep_v = {host.printed(log, 'vddp_sleep_v'):.4f}")
-    print(f"vdda_drift_mv = {drift:.2f}")
-    return 0
+        return {"i_sleep_na": f"{host.printed(log, 'i_sleep_na'):.3f}",
+                "vdda_sleep_v": host.printed(log, "vdda_sleep_v"),
+                "vddp_sleep_v": host.printed(log, "vddp_sleep_v"),
+                "vdda_drift_mv": f"{drift:.2f}"}
+
+    return host.run_bench("sleep", work)
 
 
 if __name__ == "__main__":

@@ -58,14 +58,13 @@ def deck(header, netlist, folder, vdd, flops, options):
                 'echo "wrong_bits = $&wrong"']
     control = host.settle_check(control, 10e-9, RELEASE_EDGE - 5e-9)
     saved = ["v(vdd)", "v(sleep_req)", "v(ready)", "v(xmem.vdda)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
-    lines += ["", f".options {options}", ".save " + " ".join(saved), ".control", *control,
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + host.deck_end(options, saved, control))
 
 
 def main():
     folder, header, netlist, vdd = host.environment()
-    try:
+
+    def work():
         host.kit_cells(folder, netlist)
         flops = host.sequencer_sleep_state(folder, header, netlist)
         log, attempts = host.ngspice_settled(
@@ -73,14 +72,12 @@ def main():
         drift = host.printed(log, "vdda_drift_mv")
         if drift > FLAT_MV:
             raise BenchError(f"VDDA moved {drift:.1f} mV before the release, so the start was not settled")
-    except BenchError as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    for name in ("wake_ns", "vddp_short_pct", "vdda_short_pct", "q_iso_max_v", "wrong_bits", "vdda_sleep_v"):
-        print(f"{name} = {host.printed(log, name):.4f}")
-    print(f"vdda_drift_mv = {drift:.2f}")
-    print(f"solver_attempts = {attempts}")
-    return 0
+        figures = {name: host.printed(log, name)
+                   for name in ("wake_ns", "vddp_short_pct", "vdda_short_pct", "q_iso_max_v", "wrong_bits",
+                                "vdda_sleep_v")}
+        return {**figures, "vdda_drift_mv": f"{drift:.2f}", "solver_attempts": str(attempts)}
+
+    return host.run_bench("wake", work)
 
 
 if __name__ == "__main__":

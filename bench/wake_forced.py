@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import host  # noqa: E402
-from host import BenchError, ns  # noqa: E402
+from host import ns  # noqa: E402
 
 WORD = 15
 DATA = 0xFFFF               # every column writes the opposite of half the row's checkerboard
@@ -78,25 +78,20 @@ def deck(header, netlist, folder, vdd, options):
     control += ["let wl_max_mv = wl_max*1000", "let wen_max_mv = wen_max*1000",
                 'echo "wl_max_mv = $&wl_max_mv"', 'echo "wen_max_mv = $&wen_max_mv"',
                 'echo "flipped_cells = $&flipped"']
-    lines += ["", f".options {options}", ".save " + " ".join(saved), ".control", *control,
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + host.deck_end(options, saved, control))
 
 
 def main():
     folder, header, netlist, vdd = host.environment()
-    try:
+
+    def work():
         host.kit_cells(folder, netlist)
         log, attempts = host.ngspice_settled(
             folder, "wake_forced", lambda options: deck(header, netlist, folder, vdd, options))
         figures = {name: host.printed(log, name) for name in ("wl_max_mv", "wen_max_mv", "flipped_cells")}
-    except BenchError as error:
-        print(f"wake_forced: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"solver_attempts = {attempts}")
-    return 0
+        return {**figures, "solver_attempts": str(attempts)}
+
+    return host.run_bench("wake_forced", work, ".4g")
 
 
 if __name__ == "__main__":

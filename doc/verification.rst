@@ -119,9 +119,9 @@ Crossing runs
 
 ``make crossings`` runs each block's shortest bench at the crossings of the specification's
 ranges that the locked corners do not hold, from ``mk/crossings.toml``. Slow and cold is the
-locked ss_cold corner, which CI runs. The figures below are from the schematic, run on the
-design of this version before the output latches of the awake benches were cleared at the
-start.
+locked ss_cold corner, which CI runs. Every figure below is from the schematic, on the design
+of this version (six decoupling plates and the 120 um header), from ``signoff sim
+mk/crossings.toml BENCH --corner CROSSING`` runs of the benches that ``make crossings`` names.
 
 .. list-table::
    :header-rows: 1
@@ -131,30 +131,40 @@ start.
      - Figure
    * - ff, 1.08 V, 70 C
      - ``snm_read``, ``write``, ``snm_hold`` (30 samples)
-     - read SNM 113.1 mV, write margin 479.6 mV, hold SNM 203.0 mV (mean less 3 sigma), VDDA
-       0.586 to 0.604 V
+     - read SNM 113.1 mV, write margin 479.6 mV, hold SNM 203.6 mV (mean less 3 sigma), VDDA
+       0.585 to 0.604 V
    * - ff, 1.08 V, 70 C
      - ``sleep``
-     - 132.6 nA nominal, 138.3 to 143.3 nA over 10 samples, VDDA 0.623 V
+     - 137.6 nA nominal, 141.9 to 147.2 nA over 10 samples, VDDA 0.623 V
    * - ff, 1.08 V, 70 C
      - ``wake``, ``wake_forced``
-     - 80.8 ns; highest word line 0.90 mV, no cell flipped
+     - 80.74 ns, 0 wrong bits; highest word line 0.98 mV, no cell flipped
    * - ff, 1.08 V, 70 C
      - ``read``
-     - 1.78 ns at 70 C; under 8 samples 1 run stopped in ngspice
+     - 1.72 ns at -10 C and 1.76 ns at 70 C, VDDP sag 57 and 60 mV; under 8 samples 1.72 to
+       1.76 ns, 0 wrong bits in every sample (one sample on its second solver attempt)
    * - ff, 1.08 V, 70 C
      - ``sa_offset`` (30 samples)
      - sigma 8.89 mV, mean plus and less 3 sigma +27.1 and -26.2 mV, gap at least 99.99%
    * - ff, 1.08 V, 70 C
      - ``sae_margin`` (30 samples)
-     - 2 of 30 runs stopped in ngspice (listed with the row)
+     - word line to tail 0.281 ns, weak-cell split 167.6 mV (mean less 3 sigma), 0 wrong bits;
+       every run finished
    * - ff, 1.08 V, 70 C
      - ``checkerboard``, ``checkerboard_inverse``
-     - not finished within the benches' time-out on a machine loaded by other runs; to be run
-       again
-   * - ss with ``cap = "bcs"``, ff with ``cap = "wcs"``
-     - ``wake``, ``read``
-     - the run was ended before these finished, to free the machine; to be run again
+     - 0 wrong bits each, VDDA 0.623 V in sleep with 0 mV drift, every run on its first
+       solver attempt
+   * - ss, 1.08 V, -10 C, ``cap = "bcs"``
+     - ``read``, ``wake``
+     - 2.71 ns at -10 C and 2.74 ns at 70 C, VDDP sag 48.0 and 51.0 mV; wake 81.60 ns, 0 wrong
+       bits
+   * - ff, 1.32 V, 70 C, ``cap = "wcs"``
+     - ``read``, ``wake``
+     - 1.71 ns at -10 C and 1.75 ns at 70 C, VDDP sag 49.8 and 52.1 mV; wake 80.24 ns, 0 wrong
+       bits
+
+No block stops working or misses a row at these crossings. The VDDP sag over 50 mV at ff_low
+and the wcs passives belongs to the ``vddp_droop`` entry of ``signoff/pending``.
 
 CPU ledger
 ----------
