@@ -17,6 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEEP_NS = 500
 FLAT_MV = 10               # VDDA drift allowed over the sleep window
 MAX_STEP = "1n"
+# At a 1 ns maximum step the wake stopped 3 to 7 ns after the edge that samples the release,
+# on an internal node of the ISO register, at tt, ss_cold and sf_cold (at ss_cold on both sets
+# of options); at 500 ps, the step of the wake bench, every corner finished on its first set.
+WAKE_MAX_STEP = "500p"
 # The wake stopped ngspice at the default reltol while VDDP ramps, so its run starts tighter.
 # The operating point of the sleep state goes straight to gmin stepping, as in the wake bench.
 WAKE_ATTEMPTS = ["method=gear klu noopiter reltol=3e-4", "method=gear klu noopiter maxord=1"]
@@ -75,7 +79,7 @@ def wake_deck(header, netlist, folder, inverse, state, options):
 
     saved = ["v(vdd)", "v(xmem.vdda)", "v(ready)", "v(iso)", "v(sleep)"] + handed_over(flops)
     lines += ["", f".options {options}", ".save " + " ".join(saved), ".control",
-              f"tran 100p {ns(handoff)} 0 {MAX_STEP}",
+              f"tran 100p {ns(handoff)} 0 {WAKE_MAX_STEP}",
               "meas tran vdda_start find v(xmem.vdda) at=10n",
               f"meas tran vdda_end find v(xmem.vdda) at={ns(release_edge - 10e-9)}",
               "let drift_mv = abs(vdda_end - vdda_start)*1000",

@@ -317,3 +317,17 @@ at the latch firing and the 16 Q edges. Four plates gave 61 mV at ss_cold and a 
 edges are fastest. The design keeps six plates and the 120 um header, which adds about 5 nA of
 header leakage at ff_hot (165.2 against 160.1 nA). The sag stays a little over 50 mV at the
 fast corners and is listed.
+
+Checkerboard wake stopped on the ISO register
+---------------------------------------------
+
+The CI run of 6803568 failed both function rows at ss_cold: the checkerboard's wake run stopped
+at 524.5 to 525.2 ns, 4.5 to 5.2 ns after the edge that samples the release, with ngspice's
+time step at 1.25e-21 s on ``xseq.xn10.net12``, an internal node of the register that drives
+ISO, on both of its sets of solver options. At tt and sf_cold the first set stopped there too
+and the second got through. The standalone wake bench, which runs the same release at a
+500 ps maximum step, had finished at every corner on its first set. Copies of the CI decks run
+at 500 ps finished at all five corners for both patterns on the first set, and at 200 ps at
+ss_cold too; ``reltol=1e-4`` failed its operating point. The wake run of the checkerboard now
+takes the wake bench's 500 ps step, at about 30% more CPU time for that run than a first set
+that finishes at 1 ns.

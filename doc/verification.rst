@@ -94,7 +94,7 @@ ss_cold had no operating point, and the nominal cells came up metastable.
 Every whole-macro run goes through ``host.ngspice_settled``. It runs at the default reltol with
 a 1 ns maximum step, and a run that ngspice stops on its time step is run again at
 ``reltol=3e-4`` and then with backward Euler (``maxord=1``). The wake runs start at
-``reltol=3e-4``. Each bench prints ``solver_attempts``, and every attempt keeps its deck and log.
+``reltol=3e-4``, with a 500 ps maximum step. Each bench prints ``solver_attempts``, and every attempt keeps its deck and log.
 At the default reltol the access time comes out about 0.1 ns longer than at ``reltol=1e-4``
 with a 100 ps step (2.77 against 2.62 ns at ss_cold).
 
