@@ -199,7 +199,8 @@ the shortest run we could find, on the first cut, before its fix.
      - Access is the last crossing before the sample point. The table is mended. The droop
        comes at the latch firing and the Q edges, not at precharge, and it is printed by
        ``read`` as ``vddp_droop_mv``. Six decoupling plates (about 22 pF) and a 120 um header
-       bring it near 50 mV; at the fast corners it stays a few mV over (open).
+       bring it to 42 to 45 mV at ss_cold; in the CI run of 297613c it stays up to 60 mV at
+       ff_hot and up to 52 mV at 70 C at tt, sf_cold and fs_hot (open).
      - ``read_access``; the droop stands in ``signoff/pending`` with its figures.
    * - 20
      - The operating point of every bench with the control block was found only by gmin

@@ -169,57 +169,78 @@ and the wcs passives belongs to the ``vddp_droop`` entry of ``signoff/pending``.
 CPU ledger
 ----------
 
-CPU time of one run on one core (user plus system), from ``/usr/bin/time`` around single
-``signoff sim`` runs on this machine. The budget is 8 CPU-minutes a run and 150 CPU-minutes for
-the whole ``.ci/run``.
+CPU time of the final CI run, ``.ci/run`` on a clean clone of 297613c with an empty HOME, under
+``/usr/bin/time``: 16,427 CPU-seconds (274 CPU-minutes, user plus system) and 35.8 minutes on 8
+cores, with nothing else running on the machine. Each ngspice run is single-threaded and signoff
+ran eight at a time on the eight cores, so the time from a run's deck to its log in the CI's run
+folders stands for its CPU time; those times add up to 16,391 s of the 16,427. The budget is 8
+CPU-minutes for each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - CPU time of one run
+     - CPU time
+     - Longest ngspice run
    * - ``checkerboard``, ``checkerboard_inverse``
-     - 10
-     - about 12 minutes (write run 5, sleep, wake and read run 7), tt and ss_cold
+     - 10 (three ngspice runs each, and a short run of the sequencer alone)
+     - 9,160 s (153 minutes): write runs 4,146 s, wake runs 1,227 s, read runs 3,675 s
+     - 472 s, the inverse write run at ff_hot on its second set of options, after 228 s of a
+       first set that stopped at 230 ns, on the same ISO register node as the wake
    * - ``address``
      - 5
-     - 7 to 8 minutes, tt and ss_cold
+     - 1,672 s
+     - 339 s (sf_cold)
    * - ``read``
-     - 18
-     - 2.8 minutes on average over the 10 runs at ss_cold, with the machine shared
-   * - ``wake``
-     - 5
-     - about 2 minutes
-   * - ``wake_forced``
-     - 5
-     - 0.9 to 1.7 minutes
-   * - ``active``
-     - 1
-     - 3.5 minutes
-   * - ``sleep``
-     - 15
-     - 21 s, most of it the netlist and the operating point
+     - 18 (10 nominal, 8 samples at ss_cold)
+     - 1,651 s, with three samples on their second set
+     - 99 s
    * - ``sae_margin``
      - 60
-     - 19 to 20 s (5 s reading the netlist, 1 s the operating point)
+     - 1,078 s
+     - 23 s
    * - ``snm_hold``
      - 150
-     - 4.9 s a sample, about 3 s of it reading the 256-cell array
+     - 725 s
+     - 7 s
+   * - ``wake``
+     - 5
+     - 683 s
+     - 127 s
+   * - ``wake_forced``
+     - 5
+     - 336 s
+     - 81 s
    * - ``sa_offset``
      - 150
-     - 2.3 s a sample
-   * - ``snm_read``, ``write``
-     - 150 each
-     - 0.3 s a sample
+     - 295 s
+     - 3 s
+   * - ``sleep``
+     - 15 (5 nominal, 10 samples at ff_hot)
+     - 280 s
+     - 23 s
+   * - ``active``
+     - 1
+     - 217 s
+     - 217 s
    * - ``sequencer_tran``
      - 5
-     - 20 s
+     - 110 s
+     - 28 s
+   * - ``snm_read``, ``write``, and the two planted faults
+     - 600
+     - 164 s
+     - under 1 s
 
-The whole ``.ci/run`` on a clean clone of an earlier commit of this version (8d1502d) took
-19,560 CPU-seconds (326 CPU-minutes) and 63 minutes on 8 cores, with other runs sharing the
-machine. That is over the budget and is listed in ``signoff/pending``. The checkerboard and
-address times above are at the default reltol. After that run the sleep-state runs, the read
-and the address bench went back to reltol 1e-4, because the default stopped some corners, and
-their time at 1e-4 was not measured whole. The function benches
-are most of it. Runs that stop in ngspice or reach their time-out add to it.
+Every ngspice run is within its 8 CPU-minutes, the longest by 8 s. The whole run is 124
+CPU-minutes over its budget and 10.8 minutes over the 25 minutes on 8 cores, and is listed in
+``signoff/pending``; the two checkerboards are 56% of it. Three runs of the whole CI are on
+record: 326 CPU-minutes for 8d1502d (the first cut of this version, with runs that stopped in
+ngspice or reached their time-out), 276 CPU-minutes and 40.3 minutes for 6803568 (the
+checkerboard split into three runs, the solver attempts and the shorter small benches; its wake
+runs at ss_cold stopped, see ``doc/failures.rst``, and other runs shared the machine for its
+first 15 minutes), and 274 CPU-minutes for 297613c. The levers left are the sequencer as its
+RTL in the long whole-macro runs (about 13% of the run, measured on the earlier single-run
+checkerboard), and fewer cycles in
+the checkerboard's write and read runs, which the function rows fix at 16 words each.

@@ -29,40 +29,40 @@ output time well inside 5 ns. Every block is a hand-written ngspice subcircuit o
 ## Results
 
 All figures below come from the schematic (no block is drawn yet) with the kit's models,
-simulated by `signoff`.
-
-Most figures are the worst over the corners from the CI run (`.ci/run`, that is
-`signoff run signoff/buka.toml`) of commit 8d1502d on a clean clone. That run ended
-`SIGNOFF FAIL`. The function, wake, read and address rows stopped in ngspice or reached their
-time-out there, and the solver options of those benches were changed after it (reltol 1e-4
-in the sleep-state runs, the read and the address bench). The checkerboards at tt and sf_cold
-were rerun with the new options (`signoff sim signoff/buka.toml checkerboard checkerboard_inverse
---corner tt,sf_cold`) and read 0 wrong bits. The figures
-marked "rerun" come from `signoff sim signoff/buka.toml BENCH` of the final version, at the
-corners named.
+simulated by `signoff`, and each is the worst over the corners (and samples) that its row runs.
+They are from the CI run (`.ci/run`, which runs `signoff run signoff/buka.toml`) of commit
+297613c on a clean clone with an empty HOME. That run ended `SIGNOFF OPEN` on both
+configurations, with every locked and project row that is built met, in 35.8 minutes and 274
+CPU-minutes on 8 cores.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Checkerboard, write, 500 ns sleep, wake, read (`function`) | 0 bits | 0 bits at ff_hot and fs_hot in CI; tt and sf_cold stopped in ngspice there and read 0 bits in the rerun, and ss_cold reached its time-out | every corner run |
-| Inverse checkerboard (`function_inverse`) | 0 bits | 0 bits at ff_hot and ss_cold in CI; tt and sf_cold stopped in ngspice there and read 0 bits in the rerun, and fs_hot reached its time-out | every corner run |
-| Address pattern (project row) | 0 bits | 0 bits at tt, ss_cold and fs_hot (rerun); at the default reltol ff_hot and sf_cold stopped in ngspice, so the bench now runs at reltol 1e-4, whose rerun had not finished | see `signoff/pending` |
-| Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 2.78 ns at ss_cold (rerun before the bench's reltol change); 2.15 ns at tt after it | ss_cold, 70 C |
+| Checkerboard, write, 500 ns sleep, wake, read (`function`, `function_typical`) | 0 bits | 0 bits | every corner |
+| Inverse checkerboard (`function_inverse`, `function_inverse_typical`) | 0 bits | 0 bits | every corner |
+| Address pattern (project row) | 0 bits | 0 bits | every corner |
+| Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 2.73 ns | ss_cold, 70 C |
 | Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV (project row 90 mV) | 113.1 mV | ff_hot |
-| Hold SNM at retention, mean less 3 sigma | at least 80 mV | 182.6 mV | fs_hot (VDDA 0.57 to 0.59 V) |
-| Write margin, mean less 3 sigma, 1.08 V | at least 250 mV (project row 300 mV) | 333.5 mV | ss_cold |
-| Sleep current | at most 200 nA (project row 180 nA, stretch 80 nA) | 160.1 nA | ff_hot |
-| Sleep current, 10 samples at ff_hot (project row) | at most 200 nA each | 172.7 nA | ff_hot, sample 9 |
-| Wake-up, release to first correct read | at most 100 ns | 81.6 ns (rerun at every corner) | ss_cold |
-| Active current, alternating read and write, 50 MHz | at most 150 uA | 137.7 uA | tt |
-| Forced power-up, highest word line (project row) | at most 100 mV | 1.23 mV | fs_hot |
+| Hold SNM at retention, mean less 3 sigma | at least 80 mV | 183.0 mV | fs_hot |
+| Write margin, mean less 3 sigma, 1.08 V | at least 250 mV (project row 300 mV) | 333.4 mV | ss_cold |
+| Sleep current | at most 200 nA (project row 180 nA, stretch 80 nA) | 165.2 nA | ff_hot |
+| Sleep current, 10 samples at ff_hot (project row) | at most 200 nA each | 176.6 nA | ff_hot, sample 6 |
+| Wake-up, release to first correct read | at most 100 ns | 81.6 ns | ss_cold |
+| Active current, alternating read and write, 50 MHz | at most 150 uA | 135.6 uA | tt |
+| Forced power-up, highest word line (project row) | at most 100 mV | 1.35 mV | fs_hot |
 | Forced power-up, cells flipped (project row) | 0 cells | 0 | every corner |
-| Sense-amplifier offset sigma (project row) | at most 12 mV | 8.99 mV | ff_hot |
-| Sense-amplifier offset, mean plus and less 3 sigma (project rows) | within 60 mV | +27.5 and -26.6 mV | sf_cold, ff_hot |
+| Sense-amplifier offset sigma (project row) | at most 12 mV | 9.00 mV | ff_hot |
+| Sense-amplifier offset, mean plus and less 3 sigma (project rows) | within 60 mV | +27.5 and -26.7 mV | sf_cold, ff_hot |
 | Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot |
-| Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.204 ns at ff_hot, 0.460 ns at ss_cold (rerun, 30 samples each, every run finished) | ff_hot |
-| Weak-cell split at the tail's turn-on (project row) | at least 120 mV | 155.3 mV at ss_cold, 234.0 mV at ff_hot (rerun, 30 samples each) | ss_cold |
-| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each of the 8, access 2.60 to 2.67 ns (rerun) | ss_cold |
+| Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.204 ns | ff_hot |
+| Weak-cell split at the tail's turn-on, mean less 3 sigma (project row) | at least 120 mV | 155.3 mV | ss_cold |
+| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each, access 2.61 to 2.74 ns | ss_cold |
 | Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner |
+
+The read bench also prints the sag of VDDP at a read (`vddp_droop_mv`): 42 to 45 mV at ss_cold
+and up to 59.9 mV at ff_hot, 70 C, against the plan's 50 mV (listed in `signoff/pending`).
+Three of the eight read samples at ss_cold finished on their second set of solver options
+(`reltol=3e-4`); at the default reltol the access comes out about 0.1 ns longer than at a
+tighter one (`doc/verification.rst`).
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
 The read SNM butterfly at tt and 1.08 V (`signoff sim signoff/buka.toml snm_read --corner tt
