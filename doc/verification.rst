@@ -103,11 +103,13 @@ Mismatch runs
 
 The margin and offset rows run 30 fixed-seed samples at every corner, the sleep current 10 at
 ff_hot, the sense-enable margin and the weak-cell split 30 at ss_cold and ff_hot, and the
-whole-macro read 8 at ss_cold. The other three corners of the margin bench were run outside CI
-with 8 samples each, on the sense-enable design before the settle delay was added (mean less 3
-sigma of the word line to the tail: tt 0.31 ns, sf_cold 0.39 ns, fs_hot 0.39 ns; split tt
-239 mV, sf_cold 184 mV, fs_hot 234 mV). Those three corners were not run again on the
-present margin bench.
+whole-macro read 8 at ss_cold. The other three corners of the margin bench run outside CI,
+with the same 30 fixed seeds (``signoff sim signoff/buka.toml sae_margin --corner
+tt,sf_cold,fs_hot``, schematic, on this version, 1,536 CPU-seconds): every run finished with
+0 wrong bits; the word line to the tail, mean less 3 sigma, is 0.292 ns at tt, 0.361 ns at
+sf_cold and 0.361 ns at fs_hot (at least 0.12 ns), and the weak-cell split 208.0 mV at tt,
+141.1 mV at sf_cold and 189.0 mV at fs_hot (at least 120 mV). With the CI's ss_cold and ff_hot
+both rows hold at every corner.
 
 Every sample of these rows finishes now. The wake bench has no mismatch row, and was run once
 outside CI under 8 samples at ss_cold (``signoff sim signoff/buka.toml wake --corner ss_cold
