@@ -102,14 +102,15 @@ Mismatch runs
 -------------
 
 The margin and offset rows run 30 fixed-seed samples at every corner, the sleep current 10 at
-ff_hot, the sense-enable margin and the weak-cell split 30 at ss_cold and ff_hot, and the
-whole-macro read 8 at ss_cold. The other three corners of the margin bench run outside CI,
-with the same 30 fixed seeds (``signoff sim signoff/buka.toml sae_margin --corner
-tt,sf_cold,fs_hot``, schematic, on this version, 1,536 CPU-seconds): every run finished with
-0 wrong bits; the word line to the tail, mean less 3 sigma, is 0.292 ns at tt, 0.361 ns at
-sf_cold and 0.361 ns at fs_hot (at least 0.12 ns), and the weak-cell split 208.0 mV at tt,
-141.1 mV at sf_cold and 189.0 mV at fs_hot (at least 120 mV). With the CI's ss_cold and ff_hot
-both rows hold at every corner.
+ff_hot, the sense-enable margin and the weak-cell split 30 at every corner, and the whole-macro
+read 8 at ss_cold. The sense-enable rows ran at ss_cold and ff_hot alone in the CI run of
+297613c; the other three corners were then run with the same 30 fixed seeds (``signoff sim
+signoff/buka.toml sae_margin --corner tt,sf_cold,fs_hot``, schematic, 1,536 CPU-seconds): every
+run finished with 0 wrong bits, the word line to the tail (mean less 3 sigma) is 0.292 ns at
+tt, 0.361 ns at sf_cold and 0.361 ns at fs_hot, and the weak-cell split 208.0 mV at tt,
+141.1 mV at sf_cold and 189.0 mV at fs_hot. The split is smallest at sf_cold, not at ss_cold
+(155.3 mV) as the rows' corner list had assumed, so both rows now run at all five corners in
+CI.
 
 Every sample of these rows finishes now. The wake bench has no mismatch row, and was run once
 outside CI under 8 samples at ss_cold (``signoff sim signoff/buka.toml wake --corner ss_cold
@@ -234,6 +235,8 @@ CPU-minutes for each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
      - 600
      - 164 s
      - under 1 s
+
+Since that run the sense-enable rows run at all five corners, 150 margin runs in place of 60.
 
 Every ngspice run is within its 8 CPU-minutes, the longest by 8 s. The whole run is 124
 CPU-minutes over its budget and 10.8 minutes over the 25 minutes on 8 cores, and is listed in
