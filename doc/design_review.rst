@@ -137,7 +137,7 @@ the shortest run we could find, on the first cut, before its fix.
        enables wait for the registers' clock to Q (``dlygate4sd3`` then ``dlygate4sd1``). The
        word-line cut is tapped from the middle of the SAE chain.
      - ``sae_margin`` (word line at 50% to the tail conducting, mean less 3 sigma of 30 samples
-       at ss_cold and ff_hot, at least 0.12 ns) and ``read_mismatch`` (8 samples at ss_cold,
+       at every corner, at least 0.12 ns) and ``read_mismatch`` (8 samples at ss_cold,
        0 wrong bits in each).
    * - 13
      - One SAE edge of about 0.5 ns drove the isolation and the tail, so the latch fired while
@@ -214,7 +214,8 @@ the shortest run we could find, on the first cut, before its fix.
        (``bench/sae_margin.nodeset``, ``bench/awake.nodeset``, typed out by
        ``scripts/make_nodesets.py``), and the trapezoidal rule at a 10 ps step in the margin
        bench.
-     - ``sae_margin`` and ``weak_cell_split`` (60 of 60 samples finish), ``read_mismatch``.
+     - ``sae_margin`` and ``weak_cell_split`` (every sample finishes, 150 at all five
+       corners in the CI run of 4fd0c43), ``read_mismatch``.
    * - 21
      - The whole-macro runs stopped at the default reltol at fixed instants (the first latch
        firing of ``address`` at ss_cold, the VDDP ramp of the checkerboard wake at tt), and at

@@ -172,12 +172,12 @@ and the wcs passives belongs to the ``vddp_droop`` entry of ``signoff/pending``.
 CPU ledger
 ----------
 
-CPU time of the final CI run, ``.ci/run`` on a clean clone of 297613c with an empty HOME, under
-``/usr/bin/time``: 16,427 CPU-seconds (274 CPU-minutes, user plus system) and 35.8 minutes on 8
+CPU time of the final CI run, ``.ci/run`` on a clean clone of 4fd0c43 with an empty HOME, under
+``/usr/bin/time``: 18,110 CPU-seconds (302 CPU-minutes, user plus system) and 39.5 minutes on 8
 cores, with nothing else running on the machine. Each ngspice run is single-threaded and signoff
 ran eight at a time on the eight cores, so the time from a run's deck to its log in the CI's run
-folders stands for its CPU time; those times add up to 16,391 s of the 16,427. The budget is 8
-CPU-minutes for each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
+folders stands for its CPU time; those times add up to about 18,040 s of the 18,110. The budget
+is 8 CPU-minutes for each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -188,64 +188,63 @@ CPU-minutes for each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
      - Longest ngspice run
    * - ``checkerboard``, ``checkerboard_inverse``
      - 10 (three ngspice runs each, and a short run of the sequencer alone)
-     - 9,160 s (153 minutes): write runs 4,146 s, wake runs 1,227 s, read runs 3,675 s
-     - 472 s, the inverse write run at ff_hot on its second set of options, after 228 s of a
-       first set that stopped at 230 ns, on the same ISO register node as the wake
+     - 8,919 s (149 minutes): write runs 4,035 s, wake runs 1,216 s, read runs 3,574 s
+     - 465 s, the write run at ff_hot on its second set of options, after a first set that
+       stopped at 230 ns on the same ISO register node as the wake (both patterns)
+   * - ``sae_margin``
+     - 150
+     - 2,791 s
+     - 28 s
    * - ``address``
      - 5
-     - 1,672 s
-     - 339 s (sf_cold)
+     - 1,886 s
+     - 393 s (ss_cold)
    * - ``read``
      - 18 (10 nominal, 8 samples at ss_cold)
-     - 1,651 s, with three samples on their second set
-     - 99 s
-   * - ``sae_margin``
-     - 60
-     - 1,078 s
-     - 23 s
+     - 1,530 s, with three samples on their second set
+     - 108 s
    * - ``snm_hold``
      - 150
-     - 725 s
+     - 742 s
      - 7 s
    * - ``wake``
      - 5
-     - 683 s
-     - 127 s
-   * - ``wake_forced``
-     - 5
-     - 336 s
-     - 81 s
+     - 640 s
+     - 121 s
    * - ``sa_offset``
      - 150
-     - 295 s
-     - 3 s
+     - 383 s
+     - 4 s
+   * - ``wake_forced``
+     - 5
+     - 379 s
+     - 92 s
    * - ``sleep``
      - 15 (5 nominal, 10 samples at ff_hot)
-     - 280 s
+     - 294 s
      - 23 s
    * - ``active``
      - 1
-     - 217 s
-     - 217 s
+     - 213 s
+     - 213 s
    * - ``sequencer_tran``
      - 5
-     - 110 s
-     - 28 s
+     - 98 s
+     - 21 s
    * - ``snm_read``, ``write``, and the two planted faults
      - 600
-     - 164 s
+     - about 160 s
      - under 1 s
 
-Since that run the sense-enable rows run at all five corners, 150 margin runs in place of 60.
-
-Every ngspice run is within its 8 CPU-minutes, the longest by 8 s. The whole run is 124
-CPU-minutes over its budget and 10.8 minutes over the 25 minutes on 8 cores, and is listed in
-``signoff/pending``; the two checkerboards are 56% of it. Three runs of the whole CI are on
+Every ngspice run is within its 8 CPU-minutes, the longest by 15 s. The whole run is 152
+CPU-minutes over its budget and 14.5 minutes over the 25 minutes on 8 cores, and is listed in
+``signoff/pending``; the two checkerboards are half of it. Four runs of the whole CI are on
 record: 326 CPU-minutes for 8d1502d (the first cut of this version, with runs that stopped in
 ngspice or reached their time-out), 276 CPU-minutes and 40.3 minutes for 6803568 (the
 checkerboard split into three runs, the solver attempts and the shorter small benches; its wake
 runs at ss_cold stopped, see ``doc/failures.rst``, and other runs shared the machine for its
-first 15 minutes), and 274 CPU-minutes for 297613c. The levers left are the sequencer as its
-RTL in the long whole-macro runs (about 13% of the run, measured on the earlier single-run
-checkerboard), and fewer cycles in
-the checkerboard's write and read runs, which the function rows fix at 16 words each.
+first 15 minutes), 274 CPU-minutes and 35.8 minutes for 297613c, and 302 CPU-minutes for
+4fd0c43, whose sense-enable rows run at all five corners in place of two (46.5 CPU-minutes in
+place of 18). The levers left are the sequencer as its RTL in the long whole-macro runs (about
+13% of the run, measured on the earlier single-run checkerboard), and fewer cycles in the
+checkerboard's write and read runs, which the function rows fix at 16 words each.

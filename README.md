@@ -31,8 +31,8 @@ output time well inside 5 ns. Every block is a hand-written ngspice subcircuit o
 All figures below come from the schematic (no block is drawn yet) with the kit's models,
 simulated by `signoff`, and each is the worst over the corners (and samples) that its row runs.
 They are from the CI run (`.ci/run`, which runs `signoff run signoff/buka.toml`) of commit
-297613c on a clean clone with an empty HOME. That run ended `SIGNOFF OPEN` on both
-configurations, with every locked and project row that is built met, in 35.8 minutes and 274
+4fd0c43 on a clean clone with an empty HOME. That run ended `SIGNOFF OPEN` on both
+configurations, with every locked and project row that is built met, in 39.5 minutes and 302
 CPU-minutes on 8 cores.
 
 | Row | Limit | Result | Worst corner |
@@ -54,7 +54,7 @@ CPU-minutes on 8 cores.
 | Sense-amplifier offset, mean plus and less 3 sigma (project rows) | within 60 mV | +27.5 and -26.7 mV | sf_cold, ff_hot |
 | Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot |
 | Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.204 ns | ff_hot |
-| Weak-cell split at the tail's turn-on, mean less 3 sigma (project row) | at least 120 mV | 155.3 mV | ss_cold |
+| Weak-cell split at the tail's turn-on, mean less 3 sigma (project row) | at least 120 mV | 141.1 mV | sf_cold |
 | Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each, access 2.61 to 2.74 ns | ss_cold |
 | Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner |
 
