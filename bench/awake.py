@@ -45,10 +45,8 @@ def deck(title, cycles, saved, stop, control, contents=None):
         # Every register, clock gate and gate output gets a nodeset at its idle level, so the
         # first Newton solve converges and no register comes up undecided under mismatch.
         lines += ["* IDLE STATE", f".include {NODESET}", ""]
-        lines += [f".options {options}", ".save " + " ".join(saved), ".control",
-                  f"tran 50p {ns(stop)} 0 {MAX_STEP}", "meas tran supply find v(vdd) at=1n",
-                  "let half = supply/2"]
-        return "\n".join(lines + control + [".endc", ".end", ""])
+        head = [f"tran 50p {ns(stop)} 0 {MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2"]
+        return "\n".join(lines + host.deck_end(options, saved, head + control))
     return build
 
 

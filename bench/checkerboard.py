@@ -17,13 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEEP_NS = 500
 FLAT_MV = 10               # VDDA drift allowed over the sleep window
 MAX_STEP = "1n"
-# At a 1 ns maximum step the wake stopped 3 to 7 ns after the edge that samples the release,
-# on an internal node of the ISO register, at tt, ss_cold and sf_cold (at ss_cold on both sets
-# of options); at 500 ps, the step of the wake bench, every corner finished on its first set.
-WAKE_MAX_STEP = "500p"
-# The wake stopped ngspice at the default reltol while VDDP ramps, so its run starts tighter.
-# The operating point of the sleep state goes straight to gmin stepping, as in the wake bench.
-WAKE_ATTEMPTS = ["method=gear klu noopiter reltol=3e-4", "method=gear klu noopiter maxord=1"]
 
 
 def write_deck(header, netlist, folder, inverse, awake_flops, options):
@@ -49,10 +42,8 @@ def write_deck(header, netlist, folder, inverse, awake_flops, options):
     saved += [f"v({host.cell_node(w, b)})" for w, b in cells]
     saved += [f"v({host.cell_node(w, b, 'qb')})" for w, b in cells]
     saved += [f"v(xseq.{flop}.net5)" for flop in flops]
-    lines += [f".options {options}", ".save " + " ".join(saved), ".control",
-              f"tran 100p {ns(stop)} {ns(stop - 1e-9)} {MAX_STEP}"]
-    lines += end_values(saved, stop) + [".endc", ".end", ""]
-    return "\n".join(lines)
+    control = [f"tran 100p {ns(stop)} {ns(stop - 1e-9)} {MAX_STEP}"] + end_values(saved, stop)
+    return "\n".join(lines + host.deck_end(options, saved, control))
 
 
 def wake_deck(header, netlist, folder, inverse, state, options):
@@ -78,14 +69,13 @@ def wake_deck(header, netlist, folder, inverse, state, options):
     lines += host.sleep_state(stores_one, vdd, flop_levels)
 
     saved = ["v(vdd)", "v(xmem.vdda)", "v(ready)", "v(iso)", "v(sleep)"] + handed_over(flops)
-    lines += ["", f".options {options}", ".save " + " ".join(saved), ".control",
-              f"tran 100p {ns(handoff)} 0 {WAKE_MAX_STEP}",
-              "meas tran vdda_start find v(xmem.vdda) at=10n",
-              f"meas tran vdda_end find v(xmem.vdda) at={ns(release_edge - 10e-9)}",
-              "let drift_mv = abs(vdda_end - vdda_start)*1000",
-              'echo "vdda_sleep_v = $&vdda_end"', 'echo "vdda_drift_mv = $&drift_mv"']
-    lines += end_values(saved, handoff) + [".endc", ".end", ""]
-    return "\n".join(lines)
+    control = [f"tran 100p {ns(handoff)} 0 {host.WAKE_MAX_STEP}",
+               "meas tran vdda_start find v(xmem.vdda) at=10n",
+               f"meas tran vdda_end find v(xmem.vdda) at={ns(release_edge - 10e-9)}",
+               "let drift_mv = abs(vdda_end - vdda_start)*1000",
+               'echo "vdda_sleep_v = $&vdda_end"', 'echo "vdda_drift_mv = $&drift_mv"']
+    control += end_values(saved, handoff)
+    return "\n".join(lines + host.deck_end(options, saved, control))
 
 
 def read_deck(header, netlist, folder, inverse, state, options):
@@ -107,18 +97,17 @@ def read_deck(header, netlist, folder, inverse, state, options):
     lines += host.flop_state(vdd, {flop: state[f"v(xseq.{flop}.net5)"] for flop in flops})
 
     saved = ["v(vdd)"] + [f"v(q{i})" for i in range(16)]
-    lines += ["", f".options {options}", ".save " + " ".join(saved), ".control",
-              f"tran 100p {ns(stop)} 0 {MAX_STEP}",
-              "meas tran supply find v(vdd) at=1n", "let half = supply/2", "let wrong = 0"]
+    control = [f"tran 100p {ns(stop)} 0 {MAX_STEP}",
+               "meas tran supply find v(vdd) at=1n", "let half = supply/2", "let wrong = 0"]
     for word in range(16):
         sample = host.edge_time(word) + host.PERIOD - 1e-9
         expected = host.checkerboard(word, inverse)
         for bit in range(16):
-            lines.append(f"meas tran level find v(q{bit}) at={ns(sample)}")
+            control.append(f"meas tran level find v(q{bit}) at={ns(sample)}")
             check = "(level lt half)" if (expected >> bit) & 1 else "(level gt half)"
-            lines.append(f"let wrong = wrong + {check}")
-    lines += ['echo "wrong_bits = $&wrong"', ".endc", ".end", ""]
-    return "\n".join(lines)
+            control.append(f"let wrong = wrong + {check}")
+    control.append('echo "wrong_bits = $&wrong"')
+    return "\n".join(lines + host.deck_end(options, saved, control))
 
 
 def handed_over(flops):
@@ -169,7 +158,7 @@ def main():
                 stored += one != bool((host.checkerboard(word, args.inverse) >> bit) & 1)
         log, more = host.ngspice_settled(
             folder, "wake", lambda options: wake_deck(header, netlist, folder, args.inverse, state, options),
-            WAKE_ATTEMPTS)
+            host.WAKE_ATTEMPTS)
         attempts += more
         drift = host.printed(log, "vdda_drift_mv")
         vdda_sleep = host.printed(log, "vdda_sleep_v")

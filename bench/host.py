@@ -13,6 +13,11 @@ CHECKER = 0x5555            # even words; odd words hold the complement
 # The stops are deterministic for a deck and come back with the sparse solver too, and each
 # of these got through every stop that the one before it hit, at 1.5 and 2 times the cost.
 SOLVER_ATTEMPTS = ["method=gear klu", "method=gear klu reltol=3e-4", "method=gear klu maxord=1"]
+# Runs through the wake, where VDDP ramps: they stopped at the default reltol, and at a 1 ns
+# maximum step they stopped on an internal node of the ISO register. The operating point of
+# the sleep state goes straight to gmin stepping.
+WAKE_ATTEMPTS = ["method=gear klu noopiter reltol=3e-4", "method=gear klu noopiter maxord=1"]
+WAKE_MAX_STEP = "500p"
 
 
 def ns(t):

@@ -13,11 +13,8 @@ from host import BenchError, ns  # noqa: E402
 RELEASE_EDGE = 50e-9            # the clock restarts here; sleep_req falls just after it
 FLAT_MV = 10
 WORD = 0
-MAX_STEP = "500p"
-# The wake stopped ngspice at the default reltol while VDDP ramps, so the run starts tighter.
-# The direct Newton solve never converges from the sleep state, so the operating point goes
-# straight to gmin stepping. With itl1=1000 the failed attempt took most of the run's CPU time.
-ATTEMPTS = ["method=gear klu noopiter reltol=3e-4", "method=gear klu noopiter maxord=1"]
+# The run takes host.WAKE_ATTEMPTS and host.WAKE_MAX_STEP. The direct Newton solve never
+# converges from the sleep state; with itl1=1000 the failed attempt took most of the run's CPU.
 
 
 def deck(header, netlist, folder, vdd, flops, options):
@@ -34,7 +31,7 @@ def deck(header, netlist, folder, vdd, flops, options):
              *host.macro(), ""]
     lines += host.sleep_state(lambda word, bit: (host.checkerboard(word) >> bit) & 1, vdd, flops)
 
-    control = [f"tran 100p {ns(stop)} 0 {MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
+    control = [f"tran 100p {ns(stop)} 0 {host.WAKE_MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
                f"meas tran t_release when v(sleep_req)=half fall=1 td={ns(RELEASE_EDGE)}",
                f"meas tran vddp_read find v(xmem.vddp) at={ns(first_read)}",
                f"meas tran vdda_read find v(xmem.vdda) at={ns(first_read)}",
@@ -68,7 +65,7 @@ def main():
         host.kit_cells(folder, netlist)
         flops = host.sequencer_sleep_state(folder, header, netlist)
         log, attempts = host.ngspice_settled(
-            folder, "wake", lambda options: deck(header, netlist, folder, vdd, flops, options), ATTEMPTS)
+            folder, "wake", lambda options: deck(header, netlist, folder, vdd, flops, options), host.WAKE_ATTEMPTS)
         drift = host.printed(log, "vdda_drift_mv")
         if drift > FLAT_MV:
             raise BenchError(f"VDDA moved {drift:.1f} mV before the release, so the start was not settled")
