@@ -2,7 +2,7 @@
 
 * SLEEP BUFFER
 Msl1p sleep_b sleep vdd vdd sg13_lv_pmos w=0.3u l=0.35u   ; long so its off-current in sleep stays near 0.1 nA
-Msl1n sleep_b sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+Msl1n sleep_b sleep vss vss sg13_lv_nmos w=0.3u l=0.13u   ; minimum; drives only the second stage's gates
 Msl2p gate sleep_b vdd vdd sg13_lv_pmos w=2u l=0.35u      ; turns the header off within a few ns, speed not needed
 Msl2n gate sleep_b vss vss sg13_lv_nmos w=2u l=0.13u      ; pulls about 0.4 pF of header gate low in 0.3 ns at wake
 
@@ -26,8 +26,8 @@ Xdecap6 vddp vss cap_cmim w=50u l=50u                     ; a seventh took ff_ho
 
 * ISO BUFFER
 Mis1p iso_b iso vdd vdd sg13_lv_pmos w=0.3u l=0.35u       ; long against off-current while iso is high in sleep
-Mis1n iso_b iso vss vss sg13_lv_nmos w=0.3u l=0.13u
+Mis1n iso_b iso vss vss sg13_lv_nmos w=0.3u l=0.13u       ; minimum; only the second stage drives a load
 Mis2p iso_ao iso_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; drives 16 word-line pull-downs, 16 Q keepers and the clock gate
-Mis2n iso_ao iso_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+Mis2n iso_ao iso_b vss vss sg13_lv_nmos w=0.6u l=0.13u    ; half the PMOS; iso_ao falls at wake, where a few ns do not matter
 
 .ends power_switch
