@@ -9,11 +9,11 @@
 Msae_in_p sae_b sae vddp vddp sg13_lv_pmos w=0.3u l=0.13u        ; the only load on the shared SAE line
 Msae_in_n sae_b sae vss vss sg13_lv_nmos w=0.8u l=0.13u   ; fast falling sae_b, the edge that starts the read phases
 Miso_drive_p iso_off sae_b vddp vddp sg13_lv_pmos w=1.5u l=0.13u  ; both isolation gates and the latch pull-downs
-Miso_drive_n iso_off sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u; minimum; iso_off falls at the end of the read, not on the timed edge
-Mfire_b_p fire_b iso_off vddp vddp sg13_lv_pmos w=0.3u l=0.13u; minimum; fire_b rises at the end of the read
+Miso_drive_n iso_off sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum; iso_off falls at the end of the read, not on the timed edge
+Mfire_b_p fire_b iso_off vddp vddp sg13_lv_pmos w=0.3u l=0.13u  ; minimum; fire_b rises at the end of the read
 Mfire_b_n fire_b iso_off vss vss sg13_lv_nmos w=0.8u l=0.13u   ; also opens the output latch pull-ups
 Mfire_p1 fire_s sae_b vddp vddp sg13_lv_pmos w=1.2u l=0.13u      ; the series pair lifts the tail within 0.1 ns at ss
-Mfire_p2 fire fire_b fire_s vddp sg13_lv_pmos w=1.2u l=0.13u; matches Mfire_p1 in the series pair
+Mfire_p2 fire fire_b fire_s vddp sg13_lv_pmos w=1.2u l=0.13u  ; matches Mfire_p1 in the series pair
 Mfire_n1 fire fire_b vss vss sg13_lv_nmos w=0.2u l=0.13u  ; minimum; second pull-down beside Mfire_n2, which turns the tail off first
 Mfire_n2 fire sae_b vss vss sg13_lv_nmos w=0.4u l=0.13u          ; turns the tail off one stage after SAE falls
 
