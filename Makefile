@@ -3,11 +3,11 @@ CORNER ?= tt
 BENCHES := checkerboard checkerboard_inverse address read snm_read snm_hold write sleep wake wake_forced active sa_offset
 
 VENV := build/venv
-PYTHON_PACKAGES := numpy scipy pytest matplotlib
+PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
 
-.PHONY: all netlists venv test check signoff main $(BENCHES)
+.PHONY: all netlists layout rule-check venv test check signoff main $(BENCHES)
 
-all: netlists
+all: netlists layout
 
 include mk/sequencer.mk
 include mk/crossings.mk
@@ -16,6 +16,21 @@ netlists: netlist/row_decoder.spice netlist/buka_sequencer.spice
 
 netlist/row_decoder.spice: scripts/row_decoder.py
 	python3 scripts/row_decoder.py
+
+# DRAWN COLUMN
+LAYOUT := build/layout/column.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): scripts/column_layout.py $(VENV)/ready
+	$(VENV)/bin/python scripts/column_layout.py --gds $@
+
+# our own measure of LU.b and the wide-metal spacing rules on the column
+rule-check: $(LAYOUT)
+	$(VENV)/bin/python scripts/rule_check.py $(LAYOUT) --top column
+
+doc/column_layout.png: $(LAYOUT) scripts/column_layout.py
+	$(VENV)/bin/python scripts/column_layout.py --gds $(LAYOUT) --png $@
 
 # one bench at one corner, for example: make read CORNER=ss_cold
 $(BENCHES): all venv
@@ -36,7 +51,7 @@ test: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python3 -m pytest -q tests
 
 # pytest, then signoff whole on every configuration; only a last line of SIGNOFF PASS is signed off
-check: all test
+check: all test rule-check
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \

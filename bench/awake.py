@@ -69,8 +69,7 @@ def read_bench():
     stop = host.edge_time(len(reads)) + 0.5e-9
     saved = ["v(clk)", "v(vdd)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
     for bit in range(16):
-        sense = f"xmem.xcol{bit}.xsense"
-        saved += [f"v({sense}.sn)", f"v({sense}.snb)", f"v({sense}.fire)"]
+        saved += [f"v({host.sense_node(bit, name)})" for name in ("sn", "snb", "fire")]
     control = ["let access = 0", "let split = 1", "let wrong = 0", "let droop = 0"]
     for index, word in enumerate(reads):
         t_edge = host.edge_time(index)
@@ -84,11 +83,10 @@ def read_bench():
 
         # split on the sense nodes once the tail conducts, signed so a wrong split is negative
         for bit in range(16):
-            sense = f"xmem.xcol{bit}.xsense"
             sign = "" if (expected >> bit) & 1 else "-"
-            control += [f"meas tran t_tail when v({sense}.fire)=0.3 rise=1 td={ns(t_edge)}",
-                        f"meas tran sn_tail find v({sense}.sn) at=t_tail",
-                        f"meas tran snb_tail find v({sense}.snb) at=t_tail",
+            control += [f"meas tran t_tail when v({host.sense_node(bit, 'fire')})=0.3 rise=1 td={ns(t_edge)}",
+                        f"meas tran sn_tail find v({host.sense_node(bit, 'sn')}) at=t_tail",
+                        f"meas tran snb_tail find v({host.sense_node(bit, 'snb')}) at=t_tail",
                         f"let gap = {sign}(sn_tail - snb_tail)", host.min_into("split", "gap")]
 
         # the last crossing of half rail before the sample point, so a glitch cannot pass

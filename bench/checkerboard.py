@@ -114,7 +114,7 @@ def handed_over(flops):
     """Nodes whose levels carry the awake macro from the wake run into the read run."""
     nodes = ["xmem.vddp", "xmem.vdda", "xmem.xpower.gate", "xmem.xpower.sleep_b", "xmem.xpower.iso_b",
              "xmem.iso_ao"]
-    nodes += [f"xmem.xcol{bit}.xsense.{side}" for bit in range(16) for side in ("hold", "hold_b")]
+    nodes += [host.sense_node(bit, side) for bit in range(16) for side in ("hold", "hold_b")]
     nodes += [host.cell_node(word, bit, side) for word in range(16) for bit in range(16) for side in ("q", "qb")]
     return [f"v({node})" for node in nodes] + [f"v(xseq.{flop}.net5)" for flop in flops]
 

@@ -96,8 +96,17 @@ def sequencer():
             "xseq clk rst_n sleep_req sleep iso ready vdd_seq 0 buka_sequencer"]
 
 
+def column_node(bit, path):
+    """A node inside column `bit`, whose netlist is the flat extraction (x1.n is x1_n there)."""
+    return f"xmem.xcol{bit}." + path.replace(".", "_")
+
+
 def cell_node(word, bit, side="q"):
-    return f"xmem.xcol{bit}.xcell{word}.{side}"
+    return column_node(bit, f"xcell{word}.{side}")
+
+
+def sense_node(bit, name):
+    return column_node(bit, f"xsense.{name}")
 
 
 def min_into(name, value):
@@ -222,7 +231,7 @@ def awake_state(stores_one, iso=False):
     have internal nodes that uic starts at 0 V, and VDDP fell to 0.13 V in the first step.
     """
     high, low = ("{vdd}", "0") if iso else ("0", "{vdd}")
-    latches = [f".ic v(xmem.xcol{bit}.xsense.hold)=0 v(xmem.xcol{bit}.xsense.hold_b)={{vdd}}"
+    latches = [f".ic v({sense_node(bit, 'hold')})=0 v({sense_node(bit, 'hold_b')})={{vdd}}"
                for bit in range(16)]
     return ["* POWERED START", ".ic v(xmem.vddp)={vdd} v(xmem.vdda)={vdd}",
             ".ic v(xmem.xpower.gate)=0 v(xmem.xpower.sleep_b)={vdd}",
@@ -257,7 +266,7 @@ def project_includes(header, netlist, folder):
     from pathlib import Path
 
     root = Path(__file__).resolve().parent.parent
-    files = ["bitcell", "column", "buka", "buka_sequencer"]
+    files = ["buka", "buka_sequencer"]
     return [f".include {header}", f".include {netlist}", f".include {folder / 'kit_cells.spice'}"] + [
         f".include {root / 'netlist' / (name + '.spice')}" for name in files]
 

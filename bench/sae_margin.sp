@@ -101,42 +101,42 @@ xcell14 bl_other blb_other wl0 vdda 0 bitcell
 xcell15 bl_other blb_other wl0 vdda 0 bitcell
 cq_other q1 0 300f
 
-* ESTIMATED WIRE LOADS
-* As in the macro, 14 fF for each 40 um line, and 15 of them on the shared pair.
-cbl bl 0 14f
-cblb blb 0 14f
-cbl_other bl_other 0 210f
-cblb_other blb_other 0 210f
-cwl0 wl0 0 14f
-cwl1 wl1 0 14f
-cwl2 wl2 0 14f
-cwl3 wl3 0 14f
-cwl4 wl4 0 14f
-cwl5 wl5 0 14f
-cwl6 wl6 0 14f
-cwl7 wl7 0 14f
-cwl8 wl8 0 14f
-cwl9 wl9 0 14f
-cwl10 wl10 0 14f
-cwl11 wl11 0 14f
-cwl12 wl12 0 14f
-cwl13 wl13 0 14f
-cwl14 wl14 0 14f
-cwl15 wl15 0 14f
+* WIRING OF THE OTHER 15 COLUMNS
+* The read column is the extracted one and carries its own wiring. The other 15 columns hang on
+* one shared pair with 15 times the wiring of one extracted column: bitline 12.3 fF, word line
+* 0.57 fF, PRE_N 0.93 fF, WEN 1.22 fF and SAE 2.73 fF.
+cbl_other bl_other 0 185f
+cblb_other blb_other 0 185f
+cwl0 wl0 0 8.6f
+cwl1 wl1 0 8.6f
+cwl2 wl2 0 8.6f
+cwl3 wl3 0 8.6f
+cwl4 wl4 0 8.6f
+cwl5 wl5 0 8.6f
+cwl6 wl6 0 8.6f
+cwl7 wl7 0 8.6f
+cwl8 wl8 0 8.6f
+cwl9 wl9 0 8.6f
+cwl10 wl10 0 8.6f
+cwl11 wl11 0 8.6f
+cwl12 wl12 0 8.6f
+cwl13 wl13 0 8.6f
+cwl14 wl14 0 8.6f
+cwl15 wl15 0 8.6f
 cpre pre_n 0 14f
-cwen wen 0 14f
-csae sae 0 14f
+cwen wen 0 18.3f
+csae sae 0 41f
 
 * STORED DATA
 * Word 0 holds 0, so BL falls. The other words of the read column hold 1 and leak into BLB,
 * against the split.
-.ic v(xcol.xcell0.q)=0 v(xcell1.q)=0 v(xcell2.q)=0 v(xcell3.q)=0 v(xcell4.q)=0 v(xcell5.q)=0
+.ic v(xcol.xcell0_q)=0 v(xcell1.q)=0 v(xcell2.q)=0 v(xcell3.q)=0 v(xcell4.q)=0 v(xcell5.q)=0
 + v(xcell6.q)=0 v(xcell7.q)=0 v(xcell8.q)=0 v(xcell9.q)=0 v(xcell10.q)=0 v(xcell11.q)=0
 + v(xcell12.q)=0 v(xcell13.q)=0 v(xcell14.q)=0 v(xcell15.q)=0
-.ic v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0
-+ v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0
-+ v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0
-+ v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)=0
+.ic v(xcol.xcell1_qb)=0 v(xcol.xcell2_qb)=0 v(xcol.xcell3_qb)=0 v(xcol.xcell4_qb)=0
++ v(xcol.xcell5_qb)=0 v(xcol.xcell6_qb)=0 v(xcol.xcell7_qb)=0 v(xcol.xcell8_qb)=0
++ v(xcol.xcell9_qb)=0 v(xcol.xcell10_qb)=0 v(xcol.xcell11_qb)=0 v(xcol.xcell12_qb)=0
++ v(xcol.xcell13_qb)=0 v(xcol.xcell14_qb)=0 v(xcol.xcell15_qb)=0
 
 * REGISTERS BEFORE THE EDGE
 * The last cycle read word 15, so every address register changes on this edge while CE's
@@ -171,7 +171,7 @@ csae sae 0 14f
 .ic v(xcontrol.xd15.net5)=0 v(xcontrol.xd15.net2)={vdd} v(xcontrol.xd15.net1)={vdd} v(xcontrol.xd15.db)={vdd} v(xcontrol.xd15.net6)={vdd} v(xcontrol.xd15.net4)=0
 .ic v(xcontrol.xgate.int_gate)={vdd} v(xcontrol.xgate.net1)=0
 .ic v(xcontrol.xgate_data.int_gate)=0 v(xcontrol.xgate_data.net1)={vdd}
-.ic v(xcol.xsense.hold_b)=0 v(xsense1.hold)=0 v(xsense2.hold)=0 v(xsense3.hold)=0
+.ic v(xcol.xsense_hold_b)=0 v(xsense1.hold)=0 v(xsense2.hold)=0 v(xsense3.hold)=0
 + v(xsense4.hold)=0 v(xsense5.hold)=0 v(xsense6.hold)=0 v(xsense7.hold)=0 v(xsense8.hold)=0
 + v(xsense9.hold)=0 v(xsense10.hold)=0 v(xsense11.hold)=0 v(xsense12.hold)=0 v(xsense13.hold)=0
 + v(xsense14.hold)=0 v(xsense15.hold)=0
@@ -185,9 +185,9 @@ csae sae 0 14f
 * 3 ps and 4 mV of a 2 ps step, where gear at 50 ps read 30 ps and 29 mV high at ss_cold.
 .include sae_margin.nodeset
 .options klu
-.save v(clk) v(vddp) v(wl0) v(wl15) v(sae) v(xcol.xsense.fire) v(bl) v(blb) v(q) v(xcol.xsense.sn) v(xcol.xsense.snb)
+.save v(clk) v(vddp) v(wl0) v(wl15) v(sae) v(xcol.xsense_fire) v(bl) v(blb) v(q) v(xcol.xsense_sn) v(xcol.xsense_snb)
 .control
-tran 10p 3.2n 0 10p
+tran 10p 3.6n 0 10p
 meas tran supply find v(vddp) at=0.2n
 let half = supply/2
 
@@ -197,20 +197,22 @@ let half = supply/2
 * which the isolation has already cut from the bitlines, so it is what the latch decides on.
 meas tran t_clk when v(clk)=half rise=1
 meas tran t_wl when v(wl0)=half rise=1
-meas tran t_tail when v(xcol.xsense.fire)=0.3 rise=1
+meas tran t_tail when v(xcol.xsense_fire)=0.3 rise=1
 let margin_ns = (t_tail - t_wl)*1e9
 let clk_to_wl_ns = (t_wl - t_clk)*1e9
-meas tran sn_tail find v(xcol.xsense.sn) at=t_tail
-meas tran snb_tail find v(xcol.xsense.snb) at=t_tail
+meas tran sn_tail find v(xcol.xsense_sn) at=t_tail
+meas tran snb_tail find v(xcol.xsense_snb) at=t_tail
 meas tran bl_tail find v(bl) at=t_tail
 meas tran blb_tail find v(blb) at=t_tail
 let split_mv = (snb_tail - sn_tail)*1000
 let bitline_split_mv = (blb_tail - bl_tail)*1000
 
 * READ RESULT AND THE WORD LINE OF THE LAST ADDRESS
-meas tran q_end find v(q) at=3.15n
+* Q is read 3.25 ns after the edge, beyond the extracted column's slowest access (3.07 ns at
+* ss_cold).
+meas tran q_end find v(q) at=3.55n
 let wrong_bits = q_end gt half
-meas tran wrong_wl_v max v(wl15) from=0.3n to=3.2n
+meas tran wrong_wl_v max v(wl15) from=0.3n to=3.6n
 echo "margin_ns = $&margin_ns"
 echo "clk_to_wl_ns = $&clk_to_wl_ns"
 echo "split_mv = $&split_mv"

@@ -331,3 +331,49 @@ at 500 ps finished at all five corners for both patterns on the first set, and a
 ss_cold too; ``reltol=1e-4`` failed its operating point. The wake run of the checkerboard now
 takes the wake bench's 500 ps step, at about 30% more CPU time for that run than a first set
 that finishes at 1 ns.
+
+Right VSS rail joined only through the substrate
+------------------------------------------------
+
+The first LVS of the drawn array failed with a device that "reaches the rest of its net only
+through the well or substrate". The two VSS rails of the column met only at the substrate ties
+of the tie row, whose Metal1 is split around the NWell tie. Each tie row now carries a Metal3
+strap from rail to rail.
+
+Wide merged rails beside the bitlines
+-------------------------------------
+
+With the VSS rails drawn inside each column edge (Metal2, 0.2 um), three columns side by side
+gave an M2.e error at every boundary. Two neighbouring rails merge into a 0.4 um line, wider
+than 0.39 um, which needs 0.24 um to the bitline 0.21 um away. The rails are now centred on
+the column edges, so neighbours share one 0.2 um rail. Their vias sit at the same place in
+both columns or at least a via space apart.
+
+Edge ties of neighbouring columns
+---------------------------------
+
+The same tiling check found pSD 0.27 um apart across the boundary, where the sense amplifier
+has substrate ties at both edges at the same height (pSD.b asks for 0.31 um). The pSD of those
+ties now runs out to the edge and joins the neighbour's.
+
+Estimated loads counted twice in the sense-enable bench
+-------------------------------------------------------
+
+After the switch to the extracted column the sense-enable bench still carried its 14 fF
+estimates on the read column's bitlines, on top of the extracted wiring. The nominal split at
+the tail's turn-on fell from 205 to 123 mV at sf_cold, which looked like a slower cell until a
+bitline alone was measured: 25.2 fF with the extracted column against 23.7 fF for the
+schematic with its estimate. The estimates on the read column are gone, and the 15 lumped
+columns carry 15 times the extracted wiring of one column.
+
+Long wires in the first sense-amplifier layout
+----------------------------------------------
+
+The first drawn sense amplifier was 39 um tall, with its local sense clock at the bottom and
+the latch at the top. Its internal wiring was large (ISO_OFF 13.8 fF, FIRE_B 8.8 fF, each sense
+node 5.6 fF), and with it the active current rose from 135.6 to 161.7 uA at tt, over the
+150 uA limit, and the read at tt from 2.16 to 2.47 ns. The latch core was redrawn with the
+isolation and pull-up rows over the pull-down rows, the sense nodes joined between the rows,
+and the long clock runs moved to Metal3. The sense nodes fell to 3.3 fF, ISO_OFF to 8.7 fF and
+FIRE_B to 7.6 fF, the active current to 147.8 uA and the read at tt to 2.40 ns. The clock still
+sits below the output stage, so three clock nets still run about 25 um.

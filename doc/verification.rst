@@ -2,8 +2,11 @@ Verification
 ============
 
 Every figure of the macro comes from ngspice on the kit's models, run by ``signoff`` from the
-benches in ``bench/`` as configured in ``signoff/buka.toml``. Nothing is drawn yet, so every
-figure is from the schematic, with the estimated wire loads of ``netlist/buka.spice``.
+benches in ``bench/`` as configured in ``signoff/buka.toml`` and ``signoff/column.toml``. The
+column is drawn (``doc/column.rst``), and every whole-macro bench and the sense-enable bench
+simulate its extracted netlist (capacitance only) in all 16 columns, with the decoder, control,
+power switch and sequencer as schematics. The cell margins (read and hold SNM, write margin) and
+the sense-amplifier offset are from the schematics of the bitcell and the sense amplifier.
 
 Benches
 -------

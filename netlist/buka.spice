@@ -25,60 +25,4 @@ Xcol13 bl13 blb13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 Xcol14 bl14 blb14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae iso_ao dq14 q14 vddp vdda vss column
 Xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae iso_ao dq15 q15 vddp vdda vss column
 
-* ESTIMATED WIRE LOADS
-* Bitlines run 40 um on Metal2 past 16 cells, word lines and the column controls 40 um
-* across 16 columns. About 0.35 fF/um with coupling.
-Cbl0 bl0 vss 14f
-Cblb0 blb0 vss 14f
-Cbl1 bl1 vss 14f
-Cblb1 blb1 vss 14f
-Cbl2 bl2 vss 14f
-Cblb2 blb2 vss 14f
-Cbl3 bl3 vss 14f
-Cblb3 blb3 vss 14f
-Cbl4 bl4 vss 14f
-Cblb4 blb4 vss 14f
-Cbl5 bl5 vss 14f
-Cblb5 blb5 vss 14f
-Cbl6 bl6 vss 14f
-Cblb6 blb6 vss 14f
-Cbl7 bl7 vss 14f
-Cblb7 blb7 vss 14f
-Cbl8 bl8 vss 14f
-Cblb8 blb8 vss 14f
-Cbl9 bl9 vss 14f
-Cblb9 blb9 vss 14f
-Cbl10 bl10 vss 14f
-Cblb10 blb10 vss 14f
-Cbl11 bl11 vss 14f
-Cblb11 blb11 vss 14f
-Cbl12 bl12 vss 14f
-Cblb12 blb12 vss 14f
-Cbl13 bl13 vss 14f
-Cblb13 blb13 vss 14f
-Cbl14 bl14 vss 14f
-Cblb14 blb14 vss 14f
-Cbl15 bl15 vss 14f
-Cblb15 blb15 vss 14f
-Cwl0 wl0 vss 14f
-Cwl1 wl1 vss 14f
-Cwl2 wl2 vss 14f
-Cwl3 wl3 vss 14f
-Cwl4 wl4 vss 14f
-Cwl5 wl5 vss 14f
-Cwl6 wl6 vss 14f
-Cwl7 wl7 vss 14f
-Cwl8 wl8 vss 14f
-Cwl9 wl9 vss 14f
-Cwl10 wl10 vss 14f
-Cwl11 wl11 vss 14f
-Cwl12 wl12 vss 14f
-Cwl13 wl13 vss 14f
-Cwl14 wl14 vss 14f
-Cwl15 wl15 vss 14f
-Cpre pre_n vss 14f
-Cwen wen vss 14f
-Csae sae vss 14f
-Ciso iso_ao vss 14f
-
 .ends buka
