@@ -262,9 +262,24 @@ def kit_cells(folder, netlist):
     (folder / "kit_cells.spice").write_text("\n".join(found.values()) + "\n")
 
 
+def drawn_column(netlist):
+    """Stops the bench unless the column in signoff's netlist is the flat extracted one.
+
+    The benches probe the column's inner nodes by their extracted names, and their rows are
+    meant for the drawn column in all 16 places.
+    """
+    import re
+    from pathlib import Path
+
+    match = re.search(r"^\.subckt column\b.*?^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
+    if not match or re.search(r"\bbitcell\s*$", match.group(0), re.M | re.I):
+        raise BenchError(f"{netlist} does not hold the extracted column")
+
+
 def project_includes(header, netlist, folder):
     from pathlib import Path
 
+    drawn_column(netlist)
     root = Path(__file__).resolve().parent.parent
     files = ["buka", "buka_sequencer"]
     return [f".include {header}", f".include {netlist}", f".include {folder / 'kit_cells.spice'}"] + [

@@ -362,8 +362,8 @@ Estimated loads counted twice in the sense-enable bench
 After the switch to the extracted column the sense-enable bench still carried its 14 fF
 estimates on the read column's bitlines, on top of the extracted wiring. The nominal split at
 the tail's turn-on fell from 205 to 123 mV at sf_cold, which looked like a slower cell until a
-bitline alone was measured: 25.2 fF with the extracted column against 23.7 fF for the
-schematic with its estimate. The estimates on the read column are gone, and the 15 lumped
+bitline alone was measured: 25.2 fF with the first drawn column (24.5 fF now) against 23.7 fF
+for the schematic with its estimate. The estimates on the read column are gone, and the 15 lumped
 columns carry 15 times the extracted wiring of one column.
 
 Long wires in the first sense-amplifier layout

@@ -113,7 +113,9 @@ run finished with 0 wrong bits, the word line to the tail (mean less 3 sigma) is
 tt, 0.361 ns at sf_cold and 0.361 ns at fs_hot, and the weak-cell split 208.0 mV at tt,
 141.1 mV at sf_cold and 189.0 mV at fs_hot. The split is smallest at sf_cold, not at ss_cold
 (155.3 mV) as the rows' corner list had assumed, so both rows now run at all five corners in
-CI.
+CI. With the extracted column (CI run of c26d3ef) the word line to the tail is 0.275 ns
+at worst (ff_hot) and the weak-cell split 176.3 mV at worst (sf_cold), both larger than on the
+schematic because the drawn sense amplifier fires its tail later.
 
 Every sample of these rows finishes now. The wake bench has no mismatch row, and was run once
 outside CI under 8 samples at ss_cold (``signoff sim signoff/buka.toml wake --corner ss_cold
@@ -175,12 +177,12 @@ and the wcs passives belongs to the ``vddp_droop`` entry of ``signoff/pending``.
 CPU ledger
 ----------
 
-CPU time of the final CI run, ``.ci/run`` on a clean clone of 4fd0c43 with an empty HOME, under
-``/usr/bin/time``: 18,110 CPU-seconds (302 CPU-minutes, user plus system) and 39.5 minutes on 8
-cores, with nothing else running on the machine. Each ngspice run is single-threaded and signoff
-ran eight at a time on the eight cores, so the time from a run's deck to its log in the CI's run
-folders stands for its CPU time; those times add up to about 18,040 s of the 18,110. The budget
-is 8 CPU-minutes for each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
+CPU time of the CI run of c26d3ef, ``.ci/run`` on a clean clone with an empty HOME, under
+``/usr/bin/time``: 18,650 CPU-seconds (311 CPU-minutes, user plus system) and 41.8 minutes on 8
+cores, with nothing else running on the machine but two ngspice runs of a few seconds. Each ngspice run is single-threaded and signoff ran eight at a time on the eight cores,
+so the time from a run's deck to its log in the CI's run folders stands for its CPU time; those
+times add up to about 18,580 s of the 18,650. The budget is 8 CPU-minutes for each ngspice run
+and 150 CPU-minutes for the whole ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -191,63 +193,72 @@ is 8 CPU-minutes for each ngspice run and 150 CPU-minutes for the whole ``.ci/ru
      - Longest ngspice run
    * - ``checkerboard``, ``checkerboard_inverse``
      - 10 (three ngspice runs each, and a short run of the sequencer alone)
-     - 8,919 s (149 minutes): write runs 4,035 s, wake runs 1,216 s, read runs 3,574 s
-     - 465 s, the write run at ff_hot on its second set of options, after a first set that
-       stopped at 230 ns on the same ISO register node as the wake (both patterns)
+     - 9,196 s (153 minutes): write runs 3,093 s, wake runs 1,679 s, read runs 4,339 s
+     - 500 s, the inverse pattern's read run at fs_hot on its second set of options, after a
+       first set that ngspice stopped on its time step; the other pattern's read there took 488 s
    * - ``sae_margin``
      - 150
-     - 2,791 s
-     - 28 s
+     - 2,501 s
+     - 18 s
    * - ``address``
      - 5
-     - 1,886 s
-     - 393 s (ss_cold)
-   * - ``read``
+     - 1,979 s
+     - 531 s, ff_hot on its second set of options
+   * - ``read`` (``signoff/buka.toml``)
      - 18 (10 nominal, 8 samples at ss_cold)
-     - 1,530 s, with three samples on their second set
-     - 108 s
+     - 1,502 s, with two samples on their third set
+     - 155 s
+   * - ``read`` (``signoff/column.toml``)
+     - 6
+     - 396 s
+     - 72 s
    * - ``snm_hold``
      - 150
-     - 742 s
-     - 7 s
+     - 703 s
+     - 6 s
    * - ``wake``
      - 5
-     - 640 s
-     - 121 s
-   * - ``sa_offset``
-     - 150
-     - 383 s
-     - 4 s
-   * - ``wake_forced``
-     - 5
-     - 379 s
-     - 92 s
-   * - ``sleep``
-     - 15 (5 nominal, 10 samples at ff_hot)
-     - 294 s
-     - 23 s
+     - 652 s
+     - 127 s
    * - ``active``
      - 1
-     - 213 s
-     - 213 s
+     - 387 s, on its second set of options
+     - 304 s
+   * - ``wake_forced``
+     - 5
+     - 360 s
+     - 97 s
+   * - ``sleep``
+     - 15 (5 nominal, 10 samples at ff_hot)
+     - 330 s
+     - 28 s
+   * - ``sa_offset``
+     - 150
+     - 309 s
+     - 3 s
    * - ``sequencer_tran``
      - 5
-     - 98 s
-     - 21 s
-   * - ``snm_read``, ``write``, and the two planted faults
+     - 99 s
+     - 23 s
+   * - ``snm_read``, ``write``, and the planted faults
      - 600
-     - about 160 s
+     - about 170 s
      - under 1 s
 
-Every ngspice run is within its 8 CPU-minutes, the longest by 15 s. The whole run is 152
-CPU-minutes over its budget and 14.5 minutes over the 25 minutes on 8 cores, and is listed in
-``signoff/pending``; the two checkerboards are half of it. Four runs of the whole CI are on
-record: 326 CPU-minutes for 8d1502d (the first cut of this version, with runs that stopped in
-ngspice or reached their time-out), 276 CPU-minutes and 40.3 minutes for 6803568 (the
+Three ngspice runs are over their 8 CPU-minutes, all second sets of solver options after the
+first set stopped on its time step: ``address`` at ff_hot (531 s) and the two checkerboards'
+read runs at fs_hot (500 and 488 s). The extracted column adds about 500 capacitors to each
+column, and the first sets stopped at more corners than with the schematic column. The whole
+run is 161 CPU-minutes over its budget and 16.8 minutes over the 25 minutes on 8 cores, and is
+listed in ``signoff/pending``; the two checkerboards are half of it. Six runs of the whole CI are
+on record: 326 CPU-minutes for 8d1502d (the first cut of this version, with runs that stopped
+in ngspice or reached their time-out), 276 CPU-minutes and 40.3 minutes for 6803568 (the
 checkerboard split into three runs, the solver attempts and the shorter small benches; its wake
 runs at ss_cold stopped, see ``doc/failures.rst``, and other runs shared the machine for its
-first 15 minutes), 274 CPU-minutes and 35.8 minutes for 297613c, and 302 CPU-minutes for
-4fd0c43, whose sense-enable rows run at all five corners in place of two (46.5 CPU-minutes in
-place of 18). The levers left are the sequencer as its RTL in the long whole-macro runs (about
-13% of the run, measured on the earlier single-run checkerboard), and fewer cycles in the
-checkerboard's write and read runs, which the function rows fix at 16 words each.
+first 15 minutes), 274 CPU-minutes and 35.8 minutes for 297613c, 302 CPU-minutes for 4fd0c43,
+whose sense-enable rows run at all five corners in place of two (46.5 CPU-minutes in place of
+18), 272 CPU-minutes and 35.9 minutes for d53eaf6 (the same benches), and 311 CPU-minutes for
+c26d3ef, the first with the extracted column and the column's own read row. The levers left are
+the sequencer as its RTL in the long whole-macro runs (about 13% of the run, measured on the
+earlier single-run checkerboard), and fewer cycles in the checkerboard's write and read runs,
+which the function rows fix at 16 words each.

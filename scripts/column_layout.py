@@ -659,10 +659,10 @@ def grow_to_minimum_area(d, spec, area, space, bounds):
 
 
 # OUTPUT STAGE
-# The set_b and reset_b inverters, the output latch, the Q stage and the local sense clock, in
-# the coordinates of the previous layout. The caller mirrors the stage about the column's centre,
-# so left and right in the comments below are swapped in the block.
-OUTPUT_CUT = -12.80             # rows below this line are lifted into the old tail's space
+# The set_b and reset_b inverters, the output latch, the Q stage and the local sense clock, in a
+# frame of their own. The caller mirrors the stage about the column's centre, so left and right
+# in the comments below are swapped in the block.
+OUTPUT_CUT = -12.80             # rows below this line move up to close the gap under the latch
 OUTPUT_LIFT = 1.80
 
 

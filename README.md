@@ -4,7 +4,8 @@ BUKA is a 256-bit (16 words by 16 bits) single-port 6T SRAM hard macro for the I
 process, made for a wearable ECG patch. It keeps beat templates through sleep with its array
 held at a retention voltage by a diode clamp, and once awake it reads at 50 MHz with a clock to
 output time well inside 5 ns. Every block is a hand-written ngspice subcircuit on the kit's
-`sg13_lv` devices, and a SystemVerilog sequencer drives its sleep and wake sequence.
+`sg13_lv` devices, one column is drawn and read after extraction, and a SystemVerilog
+sequencer drives its sleep and wake sequence.
 
 ```
             A[3:0] CE WE D[15:0] CLK                  SLEEP  ISO   (from buka_sequencer)
@@ -28,46 +29,59 @@ output time well inside 5 ns. Every block is a hand-written ngspice subcircuit o
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet) with the kit's models,
-simulated by `signoff`, and each is the worst over the corners (and samples) that its row runs.
-They are from the CI run (`.ci/run`, which runs `signoff run signoff/buka.toml`) of commit
-4fd0c43 on a clean clone with an empty HOME. That run ended `SIGNOFF OPEN` on both
-configurations, with every locked and project row that is built met, in 39.5 minutes and 302
-CPU-minutes on 8 cores.
+The column is drawn (`scripts/column_layout.py`, `doc/column.rst`), and every whole-macro bench
+simulates its extracted netlist (capacitance only) in all 16 columns, with the decoder, control,
+power switch and sequencer as schematics. The cell margins and the sense-amplifier offset come
+from the schematics of the bitcell and the sense amplifier. The Source column says which.
 
-| Row | Limit | Result | Worst corner |
-|---|---|---|---|
-| Checkerboard, write, 500 ns sleep, wake, read (`function`, `function_typical`) | 0 bits | 0 bits | every corner |
-| Inverse checkerboard (`function_inverse`, `function_inverse_typical`) | 0 bits | 0 bits | every corner |
-| Address pattern (project row) | 0 bits | 0 bits | every corner |
-| Read access, CLK to Q, 1.08 V | at most 5 ns (stretch 3 ns) | 2.73 ns | ss_cold, 70 C |
-| Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV (project row 90 mV) | 113.1 mV | ff_hot |
-| Hold SNM at retention, mean less 3 sigma | at least 80 mV | 183.0 mV | fs_hot |
-| Write margin, mean less 3 sigma, 1.08 V | at least 250 mV (project row 300 mV) | 333.4 mV | ss_cold |
-| Sleep current | at most 200 nA (project row 180 nA, stretch 80 nA) | 165.2 nA | ff_hot |
-| Sleep current, 10 samples at ff_hot (project row) | at most 200 nA each | 176.6 nA | ff_hot, sample 6 |
-| Wake-up, release to first correct read | at most 100 ns | 81.6 ns | ss_cold |
-| Active current, alternating read and write, 50 MHz | at most 150 uA | 135.6 uA | tt |
-| Forced power-up, highest word line (project row) | at most 100 mV | 1.35 mV | fs_hot |
-| Forced power-up, cells flipped (project row) | 0 cells | 0 | every corner |
-| Sense-amplifier offset sigma (project row) | at most 12 mV | 9.00 mV | ff_hot |
-| Sense-amplifier offset, mean plus and less 3 sigma (project rows) | within 60 mV | +27.5 and -26.7 mV | sf_cold, ff_hot |
-| Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot |
-| Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.204 ns | ff_hot |
-| Weak-cell split at the tail's turn-on, mean less 3 sigma (project row) | at least 120 mV | 141.1 mV | sf_cold |
-| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each, access 2.61 to 2.74 ns | ss_cold |
-| Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner |
+Each figure is the worst over the corners (and samples) that its row runs, from the CI run
+(`.ci/run`) of commit c26d3ef on a clean clone with an empty HOME. That run ended
+`SIGNOFF OPEN` on `signoff/buka.toml` with every built row met, in 41.8 minutes and 311
+CPU-minutes on 8 cores. On `signoff/column.toml` the column passed DRC, LVS and extraction and
+met its read row, which signoff still reports as "met on the schematic" because the decoder,
+control and power switch in the read bench are not drawn (listed in `signoff/pending`). signoff
+labels every whole-macro figure "schematic" for the same reason.
 
-The read bench also prints the sag of VDDP at a read (`vddp_droop_mv`): 42 to 45 mV at ss_cold
-and up to 59.9 mV at ff_hot, 70 C, against the plan's 50 mV (listed in `signoff/pending`).
-Three of the eight read samples at ss_cold finished on their second set of solver options
-(`reltol=3e-4`); at the default reltol the access comes out about 0.1 ns longer than at a
-tighter one (`doc/verification.rst`).
+| Row | Limit | Result | Worst corner | Source |
+|---|---|---|---|---|
+| Checkerboard, write, 500 ns sleep, wake, read (`function`, `function_typical`) | 0 bits | 0 bits | every corner | extracted column |
+| Inverse checkerboard (`function_inverse`, `function_inverse_typical`) | 0 bits | 0 bits | every corner | extracted column |
+| Address pattern (project row) | 0 bits | 0 bits | every corner | extracted column |
+| Read access, CLK to Q, 1.08 V (and `column:read_access`) | at most 5 ns (stretch 3 ns) | 3.07 ns | ss_cold, 70 C | extracted column |
+| Read SNM, mean less 3 sigma, 1.08 V | at least 50 mV (project row 90 mV) | 113.1 mV | ff_hot | schematic |
+| Hold SNM at retention, mean less 3 sigma | at least 80 mV | 183.0 mV | fs_hot | schematic |
+| Write margin, mean less 3 sigma, 1.08 V | at least 250 mV (project row 300 mV) | 333.4 mV | ss_cold | schematic |
+| Sleep current | at most 200 nA (project row 180 nA, stretch 80 nA) | 164.9 nA | ff_hot | extracted column |
+| Sleep current, 10 samples at ff_hot (project row) | at most 200 nA each | 178.5 nA | ff_hot, sample 4 | extracted column |
+| Wake-up, release to first correct read | at most 100 ns | 81.9 ns | ss_cold | extracted column |
+| Active current, alternating read and write, 50 MHz | at most 150 uA | 147.8 uA | tt | extracted column |
+| Forced power-up, highest word line (project row) | at most 100 mV | 3.34 mV | ff_hot | extracted column |
+| Forced power-up, cells flipped (project row) | 0 cells | 0 | every corner | extracted column |
+| Sense-amplifier offset sigma (project row) | at most 12 mV | 9.00 mV | ff_hot | schematic |
+| Sense-amplifier offset, mean plus and less 3 sigma (project rows) | within 60 mV | +27.5 and -26.7 mV | sf_cold, ff_hot | schematic |
+| Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot | schematic |
+| Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.275 ns | ff_hot | extracted column |
+| Weak-cell split at the tail's turn-on, mean less 3 sigma (project row) | at least 120 mV | 176.3 mV | sf_cold | extracted column |
+| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each, access 2.78 to 3.13 ns | ss_cold | extracted column |
+| Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner | schematic |
+| Column DRC (kit's KLayout decks), LVS and extraction | 0 errors, match | 0 errors, match | | drawn column |
+| Our own LU.b and wide-metal spacing counts (`make rule-check`) | 0 | 0 on every rule | | drawn column |
+
+The drawn column made the read slower than the schematic with its estimated loads (2.73 to
+3.07 ns at ss_cold, 2.16 to 2.40 ns at tt) and raised the active current from 135.6 to
+147.8 uA, because the sense amplifier's local clock runs about 25 um of wire
+(`doc/failures.rst`). The weak-cell split and the word line to tail margin grew, because the
+tail now fires later. The read bench also prints the sag of VDDP at a read
+(`vddp_droop_mv`): 46 to 49 mV at ss_cold and up to 65.1 mV at ff_hot, 70 C, against the
+plan's 50 mV (listed in `signoff/pending`). Two of the eight read samples at ss_cold finished
+on their third set of solver options (`maxord=1`), which gives a shorter access (2.78 and
+2.83 ns) than the first set (`doc/verification.rst`).
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
 The read SNM butterfly at tt and 1.08 V (`signoff sim signoff/buka.toml snm_read --corner tt
 --samples 0 --at vdd=1.08`, schematic) is plotted in `doc/snm_read_tt.png` by
-`scripts/plot_butterfly.py`.
+`scripts/plot_butterfly.py`, and the drawn column in `doc/column_layout.png` by
+`make doc/column_layout.png`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`
 with their figures or reasons. The crossing runs (`make crossings`) and the CPU ledger are in
@@ -87,9 +101,11 @@ make main     # builds the netlists and runs the checkerboard at tt, printing it
 .ci/run       # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib) into
+`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib, klayout) into
 `build/venv`, calls `make check`, prints `signoff/pending` and exits non-zero on `SIGNOFF FAIL`
-or `SIGNOFF ERROR`. Single benches run as `make BENCH CORNER=ss_cold`, which calls
+or `SIGNOFF ERROR`. `make check` draws the column (`make layout`, written to
+`build/layout/column.gds`), runs pytest and our own rule check (`make rule-check`), and then
+`signoff run` on every configuration. Single benches run as `make BENCH CORNER=ss_cold`, which calls
 `signoff sim signoff/buka.toml BENCH --corner ss_cold`.
 
 ## Layout of the repository
@@ -100,9 +116,11 @@ or `SIGNOFF ERROR`. Single benches run as `make BENCH CORNER=ss_cold`, which cal
 | `rtl/buka_sequencer.sv` | Sleep and wake sequencer |
 | `bench/` | ngspice decks and command benches. The whole-macro benches share `host.py`; `awake.nodeset` and `sae_margin.nodeset` are typed out by `scripts/make_nodesets.py` from a run at tt |
 | `buka/snm.py` | SNM from a 45-degree rotated butterfly |
+| `scripts/column_layout.py` | Draws the column with `klayout.db`, and its picture |
+| `scripts/rule_check.py` | Our own measure of LU.b and the wide-metal spacing rules on a GDS |
 | `tests/` | pytest tests with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Design review, verification notes with the CPU ledger, and design failures |
+| `signoff/` | Configurations (`buka.toml` for the macro, `column.toml` for the drawn column), the locked limits and the pending list |
+| `doc/` | Design review, the drawn column, verification notes with the CPU ledger, and design failures |
 
 The sequencer runs in the transistor benches as its Yosys netlist of `sg13g2` standard cells,
 simulated from the kit's SPICE on its own supply (`vdd_seq`), so its current stays out of the
