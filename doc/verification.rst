@@ -258,7 +258,11 @@ runs at ss_cold stopped, see ``doc/failures.rst``, and other runs shared the mac
 first 15 minutes), 274 CPU-minutes and 35.8 minutes for 297613c, 302 CPU-minutes for 4fd0c43,
 whose sense-enable rows run at all five corners in place of two (46.5 CPU-minutes in place of
 18), 272 CPU-minutes and 35.9 minutes for d53eaf6 (the same benches), and 311 CPU-minutes for
-c26d3ef, the first with the extracted column and the column's own read row. The levers left are
+c26d3ef, the first with the extracted column and the column's own read row. The CI run of 843ea8f,
+which adds a guard to the benches and changes only docs otherwise, gave the same figures in
+301 CPU-minutes (18,045 CPU-seconds) and 40.5 minutes; there the address run at ff_hot on its
+second set (504 s) was the one ngspice run over 8 CPU-minutes, and the checkerboards' read runs
+at fs_hot took 472 and 470 s. The levers left are
 the sequencer as its RTL in the long whole-macro runs (about 13% of the run, measured on the
 earlier single-run checkerboard), and fewer cycles in the checkerboard's write and read runs,
 which the function rows fix at 16 words each.
