@@ -364,7 +364,9 @@ estimates on the read column's bitlines, on top of the extracted wiring. The nom
 the tail's turn-on fell from 205 to 123 mV at sf_cold, which looked like a slower cell until a
 bitline alone was measured: 25.2 fF with the first drawn column (24.5 fF now) against 23.7 fF
 for the schematic with its estimate. The estimates on the read column are gone, and the 15 lumped
-columns carry 15 times the extracted wiring of one column.
+columns carry 15 times the extracted wiring of one column. Before the cause was found, the
+word line's cut was moved one delay later in a trial, which raised the split to 173 mV. It was
+put back once the loads were mended.
 
 Long wires in the first sense-amplifier layout
 ----------------------------------------------
@@ -372,7 +374,8 @@ Long wires in the first sense-amplifier layout
 The first drawn sense amplifier was 39 um tall, with its local sense clock at the bottom and
 the latch at the top. Its internal wiring was large (ISO_OFF 13.8 fF, FIRE_B 8.8 fF, each sense
 node 5.6 fF), and with it the active current rose from 135.6 to 161.7 uA at tt, over the
-150 uA limit, and the read at tt from 2.16 to 2.47 ns. The latch core was redrawn with the
+150 uA limit (in a run with the word-line trial of the entry above, worth about 2 uA), and the
+read at tt from 2.16 to 2.47 ns. The latch core was redrawn with the
 isolation and pull-up rows over the pull-down rows, the sense nodes joined between the rows,
 and the long clock runs moved to Metal3. The sense nodes fell to 3.3 fF, ISO_OFF to 8.7 fF and
 FIRE_B to 7.6 fF, the active current to 147.8 uA and the read at tt to 2.40 ns. The clock still
