@@ -119,6 +119,8 @@ BIT_CONTACT = 0.0               # bitline contact row, shared with the cell belo
 NODE_CONTACT = 0.57             # storage node contacts
 GROUND_CONTACT = 1.11
 SUPPLY_CONTACT = CELL_HEIGHT    # VDDA contact row, shared with the cell above
+BIT_LINE = (N_LEFT + 0.05, N_LEFT + 0.25)   # Metal2 of BL over its contacts, BLB mirrored
+CENTRE_TRACK = (CELL_WIDTH / 2 - 0.1, CELL_WIDTH / 2 + 0.1)   # VDDA in the array, VDDP below it
 
 
 def mirrored(x):
@@ -164,7 +166,7 @@ def draw_bitcell(layout):
         # bitline: contact, via and the Metal2 line
         d.box(METAL1, x(N_LEFT + 0.02), BIT_CONTACT - 0.175, x(N_LEFT + 0.28), BIT_CONTACT + 0.175)
         d.centred(VIA1, x(N_LEFT + half_pad), BIT_CONTACT, VIA_SIZE)
-        d.box(METAL2, x(N_LEFT + 0.05), 0.0, x(N_LEFT + 0.25), CELL_HEIGHT)
+        d.box(METAL2, x(BIT_LINE[0]), 0.0, x(BIT_LINE[1]), CELL_HEIGHT)
 
         # ground: contact to the Metal2 rail on the cell edge
         d.box(METAL1, x(RAIL[0] - 0.045), GROUND_CONTACT - 0.12, x(N_LEFT + 0.28), GROUND_CONTACT + 0.12)
@@ -201,7 +203,7 @@ def draw_bitcell(layout):
     # VDDA rail at the shared supply contacts, with a Metal2 strap in the centre
     d.box(METAL1, 0.0, SUPPLY_CONTACT - 0.13, CELL_WIDTH, SUPPLY_CONTACT + 0.13)
     d.centred(VIA1, CELL_WIDTH / 2, SUPPLY_CONTACT, VIA_SIZE)
-    d.box(METAL2, CELL_WIDTH / 2 - 0.1, 0.0, CELL_WIDTH / 2 + 0.1, CELL_HEIGHT)
+    d.box(METAL2, CENTRE_TRACK[0], 0.0, CENTRE_TRACK[1], CELL_HEIGHT)
 
     # wells and implant
     d.box(NWELL, left - PAD / 2 - NWELL_OVER_PACTIV, 0.0, right + PAD / 2 + NWELL_OVER_PACTIV, CELL_HEIGHT)
@@ -246,14 +248,11 @@ def draw_tie_row(layout):
         d.contact(tie_left + 0.15 + index * (tie_right - tie_left - 0.30) / 2, middle)
     d.box(METAL1, tie_left + 0.02, middle - 0.13, tie_right - 0.02, middle + 0.13)
     d.centred(VIA1, CELL_WIDTH / 2, middle, VIA_SIZE)
-    d.box(METAL2, CELL_WIDTH / 2 - 0.1, middle - 0.155, CELL_WIDTH / 2 + 0.1, 0.0)
+    d.box(METAL2, CENTRE_TRACK[0], middle - 0.155, CENTRE_TRACK[1], 0.0)
     return cell
 
 
 # PERIPHERY TRACKS
-VSS_RAIL = RAIL
-BIT_LINE = (0.41, 0.61)
-SUPPLY_TRACK = (CELL_WIDTH / 2 - 0.1, CELL_WIDTH / 2 + 0.1)
 TRACK_VIA_LANDING = 0.29        # Metal1 under a Via1 on a track, with 0.05 at both ends
 
 
@@ -267,11 +266,11 @@ def draw_tracks(drawing, height, vss_port):
         else:
             d.box(METAL2, x0, 0.0, x1, height)
 
-    track("vss", *VSS_RAIL, vss_port)
-    track("vss", mirrored(VSS_RAIL[1]), mirrored(VSS_RAIL[0]), False)
+    track("vss", *RAIL, vss_port)
+    track("vss", mirrored(RAIL[1]), mirrored(RAIL[0]), False)
     track("bl", *BIT_LINE, True)
     track("blb", mirrored(BIT_LINE[1]), mirrored(BIT_LINE[0]), True)
-    track("vddp", *SUPPLY_TRACK, True)
+    track("vddp", *CENTRE_TRACK, True)
 
 
 def track_via(drawing, x, y):
@@ -460,7 +459,7 @@ def draw_write_driver(layout, labels=False):
     # vddp: tie and left source through a Metal2 bar, right source straight onto the track
     d.box(METAL1, 0.61, strip_y - 0.105, 1.38, strip_y + 0.105)
     d.centred(VIA1, 1.05, strip_y, VIA_SIZE)
-    d.box(METAL2, 0.905, strip_y - 0.1, SUPPLY_TRACK[0], strip_y + 0.1)
+    d.box(METAL2, 0.905, strip_y - 0.1, CENTRE_TRACK[0], strip_y + 0.1)
     d.box(METAL1, 2.02, strip_y - 0.15, 2.47, strip_y + 0.15)   # via endcaps in y, the d_b riser is 0.18 to the left
     d.centred(VIA1, CELL_WIDTH / 2, strip_y, VIA_SIZE)
 
@@ -489,7 +488,8 @@ PAD_TO_GATE = 0.14              # contact to gate where the Activ widens into a 
 CONTACT_PITCH = CONT_SIZE + CONT_SPACE
 VSS_LEFT, VSS_RIGHT = 0.0, CELL_WIDTH
 VDDP_X = CELL_WIDTH / 2
-BL_X, BLB_X = 0.51, 3.78
+BL_X = sum(BIT_LINE) / 2
+BLB_X = mirrored(BL_X)
 SN_X, SNB_X = 1.505, 2.785      # Metal2 columns of the sense nodes
 
 
@@ -1312,7 +1312,7 @@ def draw_column(layout):
             if name in COLUMN_PORTS:
                 top.pin(layer, COLUMN_PORTS[name], x0, y + y0, x1, y + y1)
         if draw is draw_precharge:
-            top.pin(METAL2, "vddp", SUPPLY_TRACK[0], y, SUPPLY_TRACK[1], y + height)
+            top.pin(METAL2, "vddp", CENTRE_TRACK[0], y, CENTRE_TRACK[1], y + height)
 
     # tracks across the gap to the array, and bitline ends above the top tie row
     for x0, x1 in (BIT_LINE, (mirrored(BIT_LINE[1]), mirrored(BIT_LINE[0]))):
@@ -1324,7 +1324,7 @@ def draw_column(layout):
     # ports of the array
     top.pin(METAL2, "bl", BIT_LINE[0], PERIPHERY_TOP, BIT_LINE[1], TIE_ROW[0])
     top.pin(METAL2, "blb", mirrored(BIT_LINE[1]), PERIPHERY_TOP, mirrored(BIT_LINE[0]), TIE_ROW[0])
-    top.pin(METAL2, "vdda", CELL_WIDTH / 2 - 0.1, 0.0, CELL_WIDTH / 2 + 0.1, 1.0)
+    top.pin(METAL2, "vdda", CENTRE_TRACK[0], 0.0, CENTRE_TRACK[1], 1.0)
     top.pin(METAL2, "vss", RAIL[0], PERIPHERY_TOP, RAIL[1], TIE_ROW[0])
     return top
 
