@@ -262,7 +262,11 @@ c26d3ef, the first with the extracted column and the column's own read row. The 
 which adds a guard to the benches and changes only docs otherwise, gave the same figures in
 301 CPU-minutes (18,045 CPU-seconds) and 40.5 minutes; there the address run at ff_hot on its
 second set (504 s) was the one ngspice run over 8 CPU-minutes, and the checkerboards' read runs
-at fs_hot took 472 and 470 s. The levers left are
+at fs_hot took 472 and 470 s. The last CI run, of 2795215 (the column's track positions
+written once, same geometry), gave the same figures in 324 CPU-minutes (19,467 CPU-seconds) and
+44.8 minutes, while two of our own ngspice reruns (about 6 CPU-minutes) shared the machine; the
+address run at ff_hot on its second set took 554 s and the checkerboards' read runs at fs_hot
+525 and 490 s. The levers left are
 the sequencer as its RTL in the long whole-macro runs (about 13% of the run, measured on the
 earlier single-run checkerboard), and fewer cycles in the checkerboard's write and read runs,
 which the function rows fix at 16 words each.
