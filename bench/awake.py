@@ -70,6 +70,8 @@ def read_bench():
     saved = ["v(clk)", "v(vdd)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
     for bit in range(16):
         saved += [f"v({host.sense_node(bit, name)})" for name in ("sn", "snb", "fire")]
+    waves = ["v(clk)", f"v(xmem.wl{reads[1]})", "v(xmem.sae)", "v(xmem.bl0)", "v(xmem.blb0)", "v(q0)"]
+    saved += [vector for vector in waves if vector not in saved]
     control = ["let access = 0", "let split = 1", "let wrong = 0", "let droop = 0"]
     for index, word in enumerate(reads):
         t_edge = host.edge_time(index)
@@ -102,6 +104,10 @@ def read_bench():
                 "let vddp_droop_mv = droop*1000",
                 'echo "access_ns = $&access_ns"', 'echo "split_mv = $&split_mv"',
                 'echo "vddp_droop_mv = $&vddp_droop_mv"', 'echo "wrong_bits = $&wrong"']
+
+    # waveforms of column 0 for the datasheet
+    control += ["set wr_singlescale", "set wr_vecnames", "wrdata read_waves.txt " + " ".join(waves)]
+
     contents = {word: words.get(word, host.checkerboard(word)) for word in range(16)}
     return deck("read access, clock to Q of every column for both data values",
                 cycles, saved, stop, control, contents)

@@ -55,6 +55,11 @@ def deck(header, netlist, folder, vdd, flops, options):
                 'echo "wrong_bits = $&wrong"']
     control = host.settle_check(control, 10e-9, RELEASE_EDGE - 5e-9)
     saved = ["v(vdd)", "v(sleep_req)", "v(ready)", "v(xmem.vdda)", "v(xmem.vddp)"] + [f"v(q{i})" for i in range(16)]
+
+    # waveforms for the datasheet
+    waves = ["v(clk)", "v(sleep_req)", "v(sleep)", "v(iso)", "v(xmem.vddp)", "v(xmem.vdda)", "v(ready)", "v(q0)"]
+    saved += [vector for vector in waves if vector not in saved]
+    control += ["set wr_singlescale", "set wr_vecnames", "wrdata wake_waves.txt " + " ".join(waves)]
     return "\n".join(lines + host.deck_end(options, saved, control))
 
 
