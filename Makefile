@@ -5,7 +5,7 @@ BENCHES := checkerboard checkerboard_inverse address read snm_read snm_hold writ
 VENV := build/venv
 PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
 
-.PHONY: all netlists layout rule-check venv test check signoff main $(BENCHES)
+.PHONY: all netlists layout rule-check venv test check signoff main model plots $(BENCHES)
 
 all: netlists layout
 
@@ -38,6 +38,28 @@ $(BENCHES): all venv
 
 main: all
 	signoff sim $(CONFIG) checkerboard --corner tt
+
+# MODEL
+# The model bench at every corner, then the bit-failure curve from its parameter files.
+MODEL_RUNS := build/model
+CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+model: all venv
+	rm -rf $(MODEL_RUNS)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim -j 5 $(CONFIG) model --corner $(CORNERS) --out $(MODEL_RUNS)
+	$(VENV)/bin/python scripts/plot_bitfail.py $(MODEL_RUNS) --out doc/bitfail_vs_vdda.png
+
+# DATASHEET PLOTS
+# The read runs at 1.2 V and 27 C, outside its rows' own supply and temperatures, and every
+# plot is of the nominal devices.
+PLOTS := build/plots
+
+plots: all venv
+	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) read --corner tt --at vdd=1.2 --at temp=27 --samples 0 --out $(PLOTS)/read
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) wake --corner tt --samples 0 --out $(PLOTS)/wake
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) snm_read snm_hold --corner tt --at vdd=1.08 --samples 0 --out $(PLOTS)/snm
+	$(VENV)/bin/python scripts/plot_datasheet.py $(PLOTS)
 
 # Python packages go into a local virtual environment, so no HOME or user site is needed.
 venv: $(VENV)/ready

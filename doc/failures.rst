@@ -380,3 +380,14 @@ isolation and pull-up rows over the pull-down rows, the sense nodes joined betwe
 and the long clock runs moved to Metal3. The sense nodes fell to 3.3 fF, ISO_OFF to 8.7 fF and
 FIRE_B to 7.6 fF, the active current to 147.8 uA and the read at tt to 2.40 ns. The clock still
 sits below the output stage, so three clock nets still run about 25 um.
+
+Access model on an ideal supply
+-------------------------------
+
+The first cut of the access model ran the control, the decoder and a single sense amplifier on
+an ideal supply. It came out 5.5% fast at tt (1.79 against 1.90 ns), and the read waveform
+showed why: the word line and SAE were within 15 ps of the transistor read, but SAE to Q was
+55 ps short, because in the read all 16 latches fire at once and VDDP sags through the header.
+The block runs now take VDDP from the power switch with its decoupling, and the sense run fires
+16 extracted columns together from the control's SAE buffer. The error is 0.8 to 3.3% over the
+corners.

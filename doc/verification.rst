@@ -81,6 +81,19 @@ Benches
    * - ``sequencer_tran``
      - Sequencer netlist alone on transistors: entry, cancel at E1 and E2, release and reset.
      - ``sequence_errors`` and edge-to-output delays
+   * - ``model``
+     - Block runs for the access and bit-failure model at the corner, the model itself
+       (``buka/model.py``), and the transistor read of the ``read`` bench at the same corner.
+     - ``access_ns`` (model), ``transistor_access_ns``, ``access_error_pct``, the model's terms
+       and ``cell_fail_sigma``
+   * - ``sequencer``
+     - ``tests/sequencer_tb.sv`` in Icarus against a reference model of the state table.
+     - ``failures``, ``unknown_outputs``, ``ready_ns``
+   * - ``sequencer_flow``
+     - ``scripts/sequencer_flow.sh``: the stock ORFS flow on ``sg13g2_stdcell`` with the slow
+       and fast Liberty, then OpenSTA on the routed block with one corner loaded at a time and
+       a 5% derate.
+     - ``route_violations`` and setup and hold slack at each corner
 
 The settled sleep state is set up by holding the low node of every cell at 0 V with ``.ic``
 during the operating point of the transient and leaving VDDA and every other node free. The
@@ -100,6 +113,118 @@ a 1 ns maximum step, and a run that ngspice stops on its time step is run again 
 ``reltol=3e-4``, with a 500 ps maximum step. Each bench prints ``solver_attempts``, and every attempt keeps its deck and log.
 At the default reltol the access time comes out about 0.1 ns longer than at ``reltol=1e-4``
 with a 100 ps step (2.77 against 2.62 ns at ss_cold).
+
+Model
+-----
+
+``bench/model.py`` measures the model's parameters at the corner it runs at, in ngspice
+through signoff's header and netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Parameters
+   * - ``path``
+     - Control and decoder on the switched supply, two reads (word 12, then word 3, every
+       address bit changing). The selected word lines carry 16 bitcells, SAE 16 sense
+       amplifiers, PRE_N 16 precharges and WEN 16 write drivers, and every line 16 times the
+       extracted column's wiring on it.
+     - ``clk_to_wl_ns``, ``wl_to_sae_ns``, ``wl_on_ns``, SAE edge
+   * - ``current``, ``current_mismatch``
+     - One nominal bitcell, then 64 cells with their own mismatch draws (the corner's
+       mismatch models and seed 1), each holding 0 with its bitline and word line at VDD.
+     - read current, its mean and sigma
+   * - ``bitline``
+     - The extracted column with precharge, word lines and SAE off, BL discharged by 10 uA.
+     - bitline capacitance with cells, precharge, write driver and sense nodes
+   * - ``sense``
+     - 16 extracted columns whose bitlines start split by 100 or 400 mV (four columns for each
+       split and read value), fired together by SAE from a ``sg13g2_buf_4`` on the switched
+       supply.
+     - resolve time (SAE to the losing sense node at half rail) and latch to Q
+   * - ``read_snm``, ``hold_snm_*``
+     - 64 rotated butterflies in one DC sweep each, with mismatch, at the corner's VDD and at
+       array voltages from 0.15 to 1.0 V.
+     - SNM mean and sigma, and the count of cells that lost a lobe
+   * - ``sleep``
+     - The array on the retention clamp, as in the ``snm_hold`` bench.
+     - the clamp's VDDA
+
+The model (``buka/model.py``) then adds clock to word line, word line to SAE, the latch's
+resolve time at the split (read current times the time from word line to SAE over the
+bitline capacitance, with the resolve time logarithmic in the split between the two simulated
+ones) and latch to Q, and takes the slower read value. The bench runs the transistor read of
+``bench/awake.py read`` itself, with the corner's own supply and temperature, and prints the
+magnitude of the difference. The first cut ran the control and the sense amplifiers on an
+ideal supply and came out 5.5% fast at tt, with the SAE to Q time 55 ps short of the read's;
+with the header and its decoupling in the block runs, and all 16 sense amplifiers firing
+together, the error is 0.8 to 3.3% over the corners (``make model``, extracted column). The
+same bench on a copy with the SAE delay chain one stage short (``tests/faults``) gives a model
+access of 1.769 ns at tt against 1.795 ns on the transistors, where the clean design gives
+1.864 and 1.896 ns, so the model follows the change.
+
+The bit-failure part takes the read current, read SNM and hold SNM as Gaussian over the 64
+cells, and gives the tail below zero margin for one cell and for the 256-bit array, with the
+distance in sigma. Where a hold sweep finds a cell that has lost a lobe, that array voltage is
+left out of the Gaussian's table and its count is kept. ``make model`` runs the bench at every
+corner and plots the hold failure against the array voltage in ``doc/bitfail_vs_vdda.png``.
+
+Sequencer
+---------
+
+``tests/sequencer_tb.sv`` runs the RTL beside a reference model of the state table, written as
+two counters (depth of the entry and wake edges left). It compares SLEEP, ISO and READY after
+every edge and at mid-period, and counts any X or Z as an unknown output, from time 0 under
+reset. Its cases are a reset from time 0, an entry with an access launched on the sampling
+edge, one- and two-cycle requests that cancel, a release at 0.5, 5, 10, 15, 18 and 19.5 ns after
+an edge, a reset during sleep and a reset during the wake count. READY comes 59.5 ns after the
+release at worst (the release 0.5 ns before an edge). The planted fault
+``tests/faults/wake_count_short.patch`` (release into the last wake state) gives 37 failures.
+
+``scripts/sequencer_flow.sh`` runs the stock ORFS flow in the run folder with
+``flow/sequencer/config.mk``: CORNERS slow and fast with both Liberty files, a hold margin of
+50 ps, a clock tree of clusters of 8, the repair after the tree through ``post_cts.tcl``, tracks
+on the cells' grid and fill cells only. The SDC (``flow/sequencer/constraint.sdc``) sets the
+20 ns clock, a ``sg13g2_buf_4`` driving the inputs, 10 fF on the outputs, port budgets of 8 ns
+from the tree's mean arrival, and derates of 0.95 and 1.05. ``corner_timing.tcl`` then reads
+the routed block with one corner's Liberty at a time and its extracted parasitics, scaled by
+1.11 at the slow corner and 0.89 at the fast one, because the kit has one extraction rule set.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Aimed at
+     - Result
+   * - ``cell_ratio_swap``
+     - ``read_snm``
+     - listed miss: the swapped cell flips on read in 13 of 30 samples at ff_hot, so the
+       butterfly has one lobe and the bench stops, which is no catch
+   * - ``pull_down_at_access_width``
+     - ``read_snm``
+     - caught (41.4 mV at ff_hot)
+   * - ``top_tie_row_left_out`` (``signoff/column.toml``)
+     - our own rule check
+     - caught (8 LU.b markers)
+   * - ``wake_count_short``
+     - ``sequencer_bench``
+     - caught (37 failures)
+   * - ``sae_chain_one_stage_short``
+     - ``weak_cell_split``, at its worst corner (sf_cold) with 10 samples
+     - listed miss: the split falls from 212.0 to 165.0 mV, against 120 mV
+
+The sense-enable fault leaves out the delay cell between the word-line cut tap and the SAE gate.
+SAE then fires about 0.1 ns earlier, but the word line still closes from the cut tap, and the
+bitlines stop splitting soon after it closes. The nominal split at the tail falls only from
+255 to 215 mV at sf_cold (228 to 275 mV at the other corners, nominal). Over 30 samples at
+sf_cold the row gives 169.6 mV with the fault, against 176.3 mV for the clean design in CI, so
+``weak_cell_split`` stays met. The fault is kept in as a listed miss. It runs at sf_cold alone with 10 samples, because the row's 150 runs would take about
+42 CPU-minutes for the fault.
 
 Mismatch runs
 -------------

@@ -66,6 +66,11 @@ ended `SIGNOFF OPEN` on both configurations with the same figures.
 | Weak-cell split at the tail's turn-on, mean less 3 sigma (project row) | at least 120 mV | 176.3 mV | sf_cold | extracted column |
 | Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each, access 2.78 to 3.13 ns | ss_cold | extracted column |
 | Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner | schematic |
+| Model access time against the transistor read (`model_agreement`) | at most 15% | 3.3% | ss_cold | model against extracted column |
+| Sequencer bench and reset test in Icarus (`sequencer_bench`, `sequencer_reset`) | 0 failures, 0 unknown outputs | 0 and 0 | | RTL |
+| Sleep release to READY at 50 MHz (`sequencer_ready`) | at most 80 ns | 59.5 ns | release 0.5 ns before an edge | RTL |
+| Sequencer in the stock OpenROAD flow, route violations | 0 | 0 | | routed sequencer |
+| Sequencer setup and hold slack, 5% derate | at least 0 ns | 10.96 and 0.41 ns slow, 11.47 and 0.14 ns fast | hold, fast | routed sequencer |
 | Column DRC (kit's KLayout decks), LVS and extraction | 0 errors, match | 0 errors, match | | drawn column |
 | Our own LU.b and wide-metal spacing counts (`make rule-check`) | 0 | 0 on every rule | | drawn column |
 
@@ -80,10 +85,10 @@ on their third set of solver options (`maxord=1`), which gives a shorter access 
 2.83 ns) than the first set (`doc/verification.rst`).
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
-The read SNM butterfly at tt and 1.08 V (`signoff sim signoff/buka.toml snm_read --corner tt
---samples 0 --at vdd=1.08`, schematic) is plotted in `doc/snm_read_tt.png` by
-`scripts/plot_butterfly.py`, and the drawn column in `doc/column_layout.png` by
-`make doc/column_layout.png`.
+The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the read
+and wake waveforms, the butterflies, the model's bit-failure curve against the retention
+voltage and the area. `make plots` makes its waveform and butterfly plots, `make model` its
+bit-failure plot, and `make doc/column_layout.png` the picture of the drawn column.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`
 with their figures or reasons. The crossing runs (`make crossings`) and the CPU ledger are in
@@ -91,8 +96,9 @@ with their figures or reasons. The crossing runs (`make crossings`) and the CPU 
 
 ## Getting started
 
-The project needs ngspice 45, Yosys with `read_slang`, Python 3 and the IHP SG13G2 kit under
-`$PDK_ROOT`, and the installed sign-off command `signoff`, which judges every figure against the
+The project needs ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`, and
+the installed sign-off command `signoff`, which judges every figure against the
 specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -103,8 +109,9 @@ make main     # builds the netlists and runs the checkerboard at tt, printing it
 .ci/run       # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib, klayout) into
-`build/venv`, calls `make check`, prints `signoff/pending` and exits non-zero on `SIGNOFF FAIL`
+`.ci/run` installs make, Python and Icarus Verilog with apt where they are missing, checks for
+ngspice, Yosys, OpenROAD and `signoff`, and calls `make check`, which installs the Python
+packages (numpy, scipy, pytest, matplotlib, klayout) into `build/venv`. It prints `signoff/pending` and exits non-zero on `SIGNOFF FAIL`
 or `SIGNOFF ERROR`. `make check` draws the column (`make layout`, written to
 `build/layout/column.gds`), runs pytest and our own rule check (`make rule-check`), and then
 `signoff run` on every configuration. Single benches run as `make BENCH CORNER=ss_cold`, which calls
@@ -118,11 +125,14 @@ or `SIGNOFF ERROR`. `make check` draws the column (`make layout`, written to
 | `rtl/buka_sequencer.sv` | Sleep and wake sequencer |
 | `bench/` | ngspice decks and command benches. The whole-macro benches share `host.py`; `awake.nodeset` and `sae_margin.nodeset` are typed out by `scripts/make_nodesets.py` from a run at tt |
 | `buka/snm.py` | SNM from a 45-degree rotated butterfly |
+| `buka/model.py` | Access time and bit-failure model, on parameters from `bench/model.py` |
+| `flow/sequencer/` | ORFS configuration, SDC and timing script of the sequencer, run by `scripts/sequencer_flow.sh` |
 | `scripts/column_layout.py` | Draws the column with `klayout.db`, and its picture |
 | `scripts/rule_check.py` | Our own measure of LU.b and the wide-metal spacing rules on a GDS |
-| `tests/` | pytest tests with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `scripts/plot_datasheet.py`, `scripts/plot_bitfail.py`, `scripts/datasheet_table.py` | The datasheet's plots and its generated tables |
+| `tests/` | pytest tests with their inputs in `tests/cases/`, the sequencer's Icarus bench `sequencer_tb.sv`, and planted faults in `tests/faults/` |
 | `signoff/` | Configurations (`buka.toml` for the macro, `column.toml` for the drawn column), the locked limits and the pending list |
-| `doc/` | Design review, the drawn column, verification notes with the CPU ledger, and design failures |
+| `doc/` | Datasheet, design review, the drawn column, verification notes with the CPU ledger, and design failures |
 
 The sequencer runs in the transistor benches as its Yosys netlist of `sg13g2` standard cells,
 simulated from the kit's SPICE on its own supply (`vdd_seq`), so its current stays out of the
