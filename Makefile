@@ -5,7 +5,7 @@ BENCHES := checkerboard checkerboard_inverse address read snm_read snm_hold writ
 VENV := build/venv
 PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
 
-.PHONY: all netlists layout rule-check venv test check signoff main model plots $(BENCHES)
+.PHONY: all netlists layout rule-check venv test check signoff main model plots datasheet-tables $(BENCHES)
 
 all: netlists layout
 
@@ -60,6 +60,14 @@ plots: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) wake --corner tt --samples 0 --out $(PLOTS)/wake
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) snm_read snm_hold --corner tt --at vdd=1.08 --samples 0 --out $(PLOTS)/snm
 	$(VENV)/bin/python scripts/plot_datasheet.py $(PLOTS)
+
+# DATASHEET TABLES
+# From the last signoff run of signoff/buka.toml, for example after make check; RUN names that
+# run in the tables, as in make datasheet-tables RUN="the CI run of 75b42ab".
+datasheet-tables: venv
+	@test -n "$(RUN)" || { echo "datasheet-tables: name the run, RUN=..."; exit 1; }
+	$(VENV)/bin/python scripts/datasheet_table.py build/signoff/buka/spec/values.csv --run "$(RUN)" \
+	    --model-runs build/signoff/buka/spec/model
 
 # Python packages go into a local virtual environment, so no HOME or user site is needed.
 venv: $(VENV)/ready

@@ -161,9 +161,10 @@ Results over every corner
 -------------------------
 
 Each figure is the worst over the samples and temperatures that its row runs at that corner,
-from the CI run named in the table's first line. The corners are those of the specification:
-tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ff_hot (1.32 V, 70 C), sf_cold (1.08 V, -10 C) and
-fs_hot (1.08 V, 70 C). Rows held at 1.08 V run at that supply at every corner. "Extracted
+from the CI run of 75b42ab (``.ci/run`` on a clean clone), as signoff wrote them to
+``spec/values.csv`` and ``scripts/datasheet_table.py`` typed them out. The corners are those
+of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ff_hot (1.32 V, 70 C),
+sf_cold (1.08 V, -10 C) and fs_hot (1.08 V, 70 C). Rows held at 1.08 V run at that supply at every corner. "Extracted
 column" means the whole macro with the extracted column in all 16 places and the decoder,
 control, power switch and sequencer as schematics. Every row is met.
 
@@ -217,7 +218,8 @@ from a run of the control and decoder with the gates of 16 columns and the extra
 the split from the cell's read current and a discharge of the extracted bitline, and the
 last two from 16 extracted columns that start split by 100 and 400 mV and fire together on the
 switched supply. The model bench then runs the transistor read at the same corner and prints
-the difference. The table gives the CI run's figures.
+the difference. The table gives the figures of the CI run of 75b42ab. The model is within
+0.8 to 3.3% of the transistors, and a little fast at every corner.
 
 .. include:: datasheet_model.rst
 
@@ -243,5 +245,7 @@ Notes
   row applies.
 * The sense amplifier's offset is untrimmed. Its sigma is 9.0 mV at worst (ff_hot), and its
   mean plus and less 3 sigma stay within +27.5 and -26.7 mV.
-* The sleep current misses its stretch row of 80 nA, and VDDP sags by up to 65 mV at a read
-  against the plan's 50 mV. Both are listed in ``signoff/pending``.
+* Two stretch rows, which gate nothing, are missed: the read access is 3.07 ns against 3 ns at
+  ss_cold and 70 C, and the sleep current 164.9 nA against 80 nA at ff_hot.
+* VDDP sags by up to 65 mV at a read (ff_hot, 70 C) against the plan's 50 mV. This is listed
+  in ``signoff/pending``.

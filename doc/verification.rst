@@ -302,12 +302,14 @@ and the wcs passives belongs to the ``vddp_droop`` entry of ``signoff/pending``.
 CPU ledger
 ----------
 
-CPU time of the CI run of c26d3ef, ``.ci/run`` on a clean clone with an empty HOME, under
-``/usr/bin/time``: 18,650 CPU-seconds (311 CPU-minutes, user plus system) and 41.8 minutes on 8
-cores, with nothing else running on the machine but two ngspice runs of a few seconds. Each ngspice run is single-threaded and signoff ran eight at a time on the eight cores,
-so the time from a run's deck to its log in the CI's run folders stands for its CPU time; those
-times add up to about 18,580 s of the 18,650. The budget is 8 CPU-minutes for each ngspice run
-and 150 CPU-minutes for the whole ``.ci/run``.
+CPU time of the CI run of 75b42ab, ``.ci/run`` on a clean clone with an empty HOME, under
+``/usr/bin/time``: 19,495 CPU-seconds (325 CPU-minutes, user plus system) and 44.2 minutes on 8
+cores, with nothing else running on the machine. Each ngspice run is single-threaded and
+signoff ran eight at a time on the eight cores, so the time from a run's deck to its log in
+the CI's run folders stands for its CPU time; those times add up to about 19,070 s. The rest
+is the sequencer's flow, the planted fault that runs its own ``signoff sim`` in a copy, and
+the set-up. The budget is 8 CPU-minutes for each ngspice run and 150 CPU-minutes for the whole
+``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -318,80 +320,85 @@ and 150 CPU-minutes for the whole ``.ci/run``.
      - Longest ngspice run
    * - ``checkerboard``, ``checkerboard_inverse``
      - 10 (three ngspice runs each, and a short run of the sequencer alone)
-     - 9,196 s (153 minutes): write runs 3,093 s, wake runs 1,679 s, read runs 4,339 s
-     - 500 s, the inverse pattern's read run at fs_hot on its second set of options, after a
-       first set that ngspice stopped on its time step; the other pattern's read there took 488 s
+     - 9,293 s (155 minutes): write runs 3,052 s, wake runs 1,610 s, read runs 4,539 s
+     - 483 s, the read run at fs_hot on its second set of options, after a first set that
+       ngspice stopped on its time step; the inverse pattern's read there took 480 s
    * - ``sae_margin``
      - 150
-     - 2,501 s
-     - 18 s
+     - 2,447 s
+     - 21 s
    * - ``address``
      - 5
-     - 1,979 s
-     - 531 s, ff_hot on its second set of options
+     - 1,858 s
+     - 496 s, ff_hot on its second set of options
    * - ``read`` (``signoff/buka.toml``)
      - 18 (10 nominal, 8 samples at ss_cold)
-     - 1,502 s, with two samples on their third set
-     - 155 s
-   * - ``read`` (``signoff/column.toml``)
-     - 6
-     - 396 s
-     - 72 s
+     - 1,590 s, with two samples on their third set
+     - 168 s
+   * - ``model``
+     - 5 (eighteen ngspice runs each)
+     - 643 s, of which the transistor reads are 305 s
+     - 64 s, the transistor read at ss_cold
    * - ``snm_hold``
      - 150
-     - 703 s
+     - 680 s
      - 6 s
    * - ``wake``
      - 5
-     - 652 s
-     - 127 s
-   * - ``active``
-     - 1
-     - 387 s, on its second set of options
-     - 304 s
+     - 573 s
+     - 115 s
+   * - ``read`` (``signoff/column.toml``)
+     - 6
+     - 361 s
+     - 65 s
    * - ``wake_forced``
      - 5
-     - 360 s
-     - 97 s
-   * - ``sleep``
-     - 15 (5 nominal, 10 samples at ff_hot)
-     - 330 s
-     - 28 s
+     - 373 s
+     - 99 s
+   * - ``active``
+     - 1
+     - 350 s, on its second set of options
+     - 278 s
    * - ``sa_offset``
      - 150
-     - 309 s
-     - 3 s
+     - 311 s
+     - 4 s
+   * - ``sleep``
+     - 15 (5 nominal, 10 samples at ff_hot)
+     - 297 s
+     - 22 s
    * - ``sequencer_tran``
      - 5
-     - 99 s
-     - 23 s
-   * - ``snm_read``, ``write``, and the planted faults
+     - 107 s
+     - 22 s
+   * - ``snm_read``, ``write``, and the faults on them
      - 600
-     - about 170 s
+     - 183 s
      - under 1 s
+   * - ``sae_chain_one_stage_short`` (fault)
+     - 20 runs of ``sae_margin``, 10 on each copy
+     - about 380 s, from the run's total (its runs sit in a copy that signoff removes)
+     - about 20 s
+   * - ``sequencer_flow``, ``sequencer``
+     - 1 each
+     - about 60 s (the flow on two threads, 45 s wall) and under 1 s
+     - none
 
-Three ngspice runs are over their 8 CPU-minutes, all second sets of solver options after the
-first set stopped on its time step: ``address`` at ff_hot (531 s) and the two checkerboards'
-read runs at fs_hot (500 and 488 s). The extracted column adds about 500 capacitors to each
-column, and the first sets stopped at more corners than with the schematic column. The whole
-run is 161 CPU-minutes over its budget and 16.8 minutes over the 25 minutes on 8 cores, and is
-listed in ``signoff/pending``; the two checkerboards are half of it. Six runs of the whole CI are
-on record: 326 CPU-minutes for 8d1502d (the first cut of this version, with runs that stopped
-in ngspice or reached their time-out), 276 CPU-minutes and 40.3 minutes for 6803568 (the
-checkerboard split into three runs, the solver attempts and the shorter small benches; its wake
-runs at ss_cold stopped, see ``doc/failures.rst``, and other runs shared the machine for its
-first 15 minutes), 274 CPU-minutes and 35.8 minutes for 297613c, 302 CPU-minutes for 4fd0c43,
-whose sense-enable rows run at all five corners in place of two (46.5 CPU-minutes in place of
-18), 272 CPU-minutes and 35.9 minutes for d53eaf6 (the same benches), and 311 CPU-minutes for
-c26d3ef, the first with the extracted column and the column's own read row. The CI run of 843ea8f,
-which adds a guard to the benches and changes only docs otherwise, gave the same figures in
-301 CPU-minutes (18,045 CPU-seconds) and 40.5 minutes; there the address run at ff_hot on its
-second set (504 s) was the one ngspice run over 8 CPU-minutes, and the checkerboards' read runs
-at fs_hot took 472 and 470 s. The last CI run, of 2795215 (the column's track positions
-written once, same geometry), gave the same figures in 324 CPU-minutes (19,467 CPU-seconds) and
-44.8 minutes, while two of our own ngspice reruns (about 6 CPU-minutes) shared the machine; the
-address run at ff_hot on its second set took 554 s and the checkerboards' read runs at fs_hot
-525 and 490 s. The levers left are
-the sequencer as its RTL in the long whole-macro runs (about 13% of the run, measured on the
-earlier single-run checkerboard), and fewer cycles in the checkerboard's write and read runs,
-which the function rows fix at 16 words each.
+The benches that came with the model, the sequencer's bench and flow and the last planted
+fault take about 18 CPU-minutes of the run: 10.7 for the model, 6.3 for the fault and 1 for the
+flow. The run is 24 CPU-minutes over the 301 of 843ea8f, the last earlier run with nothing else
+on the machine, and level with the 324 of 2795215. Three ngspice runs reach or pass their
+8 CPU-minutes, all second sets of solver options after the first set stopped on its time step:
+``address`` at ff_hot (496 s) and the two checkerboards' read runs at fs_hot (483 and 480 s).
+The whole run is listed in ``signoff/pending``, and the two checkerboards are almost half of it.
+Earlier runs of the whole CI: 326 CPU-minutes for 8d1502d (the first cut of this version, with
+runs that stopped in ngspice or reached their time-out), 276 CPU-minutes and 40.3 minutes for
+6803568 (the checkerboard split into three runs, the solver attempts and the shorter small
+benches), 274 CPU-minutes and 35.8 minutes for 297613c, 302 CPU-minutes for 4fd0c43, whose
+sense-enable rows run at all five corners in place of two, 272 CPU-minutes and 35.9 minutes for
+d53eaf6, 311 CPU-minutes and 41.8 minutes for c26d3ef, the first with the extracted column, 301
+CPU-minutes and 40.5 minutes for 843ea8f, and 324 CPU-minutes and 44.8 minutes for 2795215, with
+about 6 CPU-minutes of other ngspice runs on the machine. The levers left are the sequencer as
+its RTL in the long whole-macro runs (about 13% of the run, measured on the earlier single-run
+checkerboard), and fewer cycles in the checkerboard's write and read runs, which the function
+rows fix at 16 words each.

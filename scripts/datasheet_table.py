@@ -22,7 +22,7 @@ ROWS = [
     ("active_current", "Active current, read and write at 50 MHz", "uA", "extracted column"),
     ("sa_offset", "Sense-amplifier offset, sigma, untrimmed", "mV", "schematic"),
     ("weak_cell_split", "Sense-node split at the tail, mean less 3 sigma", "mV", "extracted column"),
-    ("sae_margin", "Word line to sense enable, mean less 3 sigma", "ns", "extracted column"),
+    ("sae_margin", "Word line to the sense latch's tail, mean less 3 sigma", "ns", "extracted column"),
     ("model_agreement", "Model access against the transistors", "%", "model and extracted column"),
     ("sequencer_ready", "Sleep release to READY, 50 MHz", "ns", "RTL in Icarus"),
 ]
