@@ -8,10 +8,53 @@ Awake, it reads and writes one word per cycle of a 50 MHz clock. A small sleep a
 sequencer, kept apart on the always-on supply, drives the header and the isolation and raises
 a counted READY.
 
-The supply range is 1.08 to 1.32 V and the temperature range -10 to 70 C. Every block is a
-hand-written ngspice subcircuit on the kit's ``sg13_lv`` devices, except the sequencer, which
-is SystemVerilog synthesised to ``sg13g2_stdcell``. One column is drawn and extracted, and
-every whole-macro figure below is simulated with the extracted column in all 16 places.
+Every block is a hand-written ngspice subcircuit on the kit's ``sg13_lv`` devices, except the
+sequencer, which is SystemVerilog synthesised to ``sg13g2_stdcell``. One column is drawn and
+extracted, and every whole-macro figure below is simulated with the extracted column in all 16
+places.
+
+.. list-table::
+
+   * - Name
+     - ``buka``
+   * - Size
+     - 16 words by 16 bits
+   * - Column mux
+     - none, one column a bit
+   * - Ports
+     - one, read or write in each cycle
+   * - Area
+     - column 4.29 by 80.76 um; macro about 15,000 um2, an estimate (see the area below)
+   * - Access
+     - one cycle; Q is valid 3.07 ns after CLK at worst, and holds until the next read
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply ``VDD``
+     - 1.08
+     - 1.32
+     - V
+   * - Temperature
+     - -10
+     - 70
+     - C
+   * - Clock frequency
+     -
+     - 50
+     - MHz
+
+The macro is simulated at five corners of the kit's models: tt (1.2 V, 27 C), ss_cold
+(1.08 V, -10 C), ff_hot (1.32 V, 70 C), sf_cold (1.08 V, -10 C) and fs_hot (1.08 V, 70 C). The
+slow and fast corners take the kit's worst and best resistors and capacitors. Rows held at
+1.08 V run at that supply at every corner, and the read access at -10 and 70 C as well.
 
 Block diagram
 -------------
@@ -43,37 +86,72 @@ Ports
    :header-rows: 1
 
    * - Port
+     - Sensitivity
      - Direction
      - Description
    * - ``CLK``
+     - clock
      - input
      - Clock. Every access starts on its rising edge.
    * - ``CE``
+     - rising ``CLK``
      - input
-     - Access enable, sampled on the rising edge of ``CLK``.
+     - Access enable.
    * - ``WE``
+     - rising ``CLK``
      - input
-     - Write when high, read when low, sampled with ``CE``.
+     - Write when high, read when low.
    * - ``A[3:0]``
+     - rising ``CLK``
      - input
-     - Word address, sampled on the rising edge.
+     - Word address.
    * - ``D[15:0]``
+     - rising ``CLK`` of a write
      - input
-     - Write data, sampled on the rising edge of a write.
+     - Write data.
    * - ``Q[15:0]``
+     - rising ``CLK`` of a read
      - output
-     - Read data. Q holds the last word read through writes and idle cycles, and is low while
-       ``ISO`` is high.
+     - Read data, no high-impedance state. Q holds the last word read through writes and idle
+       cycles, and is low while ``ISO`` is high.
    * - ``SLEEP``
+     - level
      - input
      - High turns the periphery header and the array switch off. The array then sits on the
        retention clamp.
    * - ``ISO``
+     - level
      - input
      - High blocks the clock, holds every word line low and clamps ``Q`` low. Always-on.
    * - ``VDD``, ``VSS``
+     -
      - supply
-     - Always-on supply and ground. VDDP and VDDA are internal.
+     - Always-on supply and ground. The periphery supply VDDP and the array supply VDDA are
+       internal.
+
+.. list-table:: Operation
+   :header-rows: 1
+
+   * - ``ISO``
+     - ``CE``
+     - ``WE``
+     - Operation on the rising edge of ``CLK``
+   * - 1
+     - any
+     - any
+     - none; ``Q`` low
+   * - 0
+     - 0
+     - any
+     - none; ``Q`` holds
+   * - 0
+     - 1
+     - 0
+     - read of ``A``
+   * - 0
+     - 1
+     - 1
+     - write of ``D`` at ``A``; ``Q`` holds
 
 The sequencer (``rtl/buka_sequencer.sv``) sits on the always-on supply beside the macro.
 
@@ -104,12 +182,12 @@ Read and write timing
 ---------------------
 
 The host changes ``CE``, ``WE``, ``A`` and ``D`` between edges, and the control registers sample
-them on the rising edge of ``CLK``. In every bench the inputs settle 8 ns before the edge; the
-least setup and hold times of the input registers were not characterised. A read opens the word
-line about 1.1 ns after the edge at tt, fires the sense amplifiers about 0.2 ns later, and ``Q``
-settles within the access time below. The word line closes as the sense amplifiers cut the
-bitlines away, so the bitline swing stays near the sensed split. Precharge waits until the word
-line and the write drivers are off.
+them on the rising edge of ``CLK``. In the whole-macro benches the inputs settle 8 ns before
+the edge; the least setup and hold times of the input registers were not characterised. A
+read opens the word line about 1.1 ns after the edge at tt, fires the sense amplifiers about
+0.2 ns later, and ``Q`` settles within the access time below. The word line closes as the
+sense amplifiers cut the bitlines away, so the bitline swing stays near the sensed split.
+Precharge waits until the word line and the write drivers are off.
 
 .. image:: read_timing.png
    :alt: One read at tt: CLK, word line, SAE, bitline pair and Q against time
@@ -162,11 +240,11 @@ Results over every corner
 
 Each figure is the worst over the samples and temperatures that its row runs at that corner,
 from the CI run of 75b42ab (``.ci/run`` on a clean clone), as signoff wrote them to
-``spec/values.csv`` and ``scripts/datasheet_table.py`` typed them out. The corners are those
-of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ff_hot (1.32 V, 70 C),
-sf_cold (1.08 V, -10 C) and fs_hot (1.08 V, 70 C). Rows held at 1.08 V run at that supply at every corner. "Extracted
-column" means the whole macro with the extracted column in all 16 places and the decoder,
-control, power switch and sequencer as schematics. Every row is met.
+``spec/values.csv`` and ``scripts/datasheet_table.py`` typed them out. The corners are those of
+the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ff_hot (1.32 V, 70 C), sf_cold
+(1.08 V, -10 C) and fs_hot (1.08 V, 70 C). Rows held at 1.08 V run at that supply at every
+corner. "Extracted column" means the whole macro with the extracted column in all 16 places and
+the decoder, control, power switch and sequencer as schematics. Every row is met.
 
 .. include:: datasheet_results.rst
 
@@ -227,8 +305,16 @@ The model's split is the linear one. It is higher than the split on the bitlines
 transistor read (361 mV at tt), because the cell current falls as the word line ramps and the
 bitline drops, but it only enters the resolve time through a logarithm.
 
-Area
-----
+Physical layout and area
+------------------------
+
+.. image:: column_layout.png
+   :alt: Drawn column, array at the top and periphery below
+
+One column is drawn, by ``scripts/column_layout.py`` (``doc/column.rst``): from the top, a tie
+row, the 16 bitcells, a second tie row and the gap between the VDDA and VDDP wells, then the
+precharge, write driver and sense amplifier. It passes the kit's DRC and LVS decks, and its
+extraction is what every whole-macro bench simulates.
 
 The drawn column is 4.29 by 80.76 um, 346.5 um2 at its pitch, so 16 columns are 68.6 by
 80.76 um (5,545 um2). From the kit's cell sizes, the control's 44 cells take 1,383 um2 and the

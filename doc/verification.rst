@@ -110,9 +110,22 @@ ss_cold had no operating point, and the nominal cells came up metastable.
 Every whole-macro run goes through ``host.ngspice_settled``. It runs at the default reltol with
 a 1 ns maximum step, and a run that ngspice stops on its time step is run again at
 ``reltol=3e-4`` and then with backward Euler (``maxord=1``). The wake runs start at
-``reltol=3e-4``, with a 500 ps maximum step. Each bench prints ``solver_attempts``, and every attempt keeps its deck and log.
-At the default reltol the access time comes out about 0.1 ns longer than at ``reltol=1e-4``
-with a 100 ps step (2.77 against 2.62 ns at ss_cold).
+``reltol=3e-4``, with a 500 ps maximum step. Each bench prints ``solver_attempts``, and every
+attempt keeps its deck and log. At the default reltol the access time comes out about 0.1 ns
+longer than at ``reltol=1e-4`` with a 100 ps step (2.77 against 2.62 ns at ss_cold).
+
+Most stops are on two nodes: ``sleep``, the static line from the host, and ``net12`` inside the
+sequencer register ``xn10``, between the two NMOS of a stack that are both off for most of a
+cycle. The checkerboards' reads at fs_hot stop there at the edge at 290 ns, with a 1 ns or a
+0.9 ns step. A trial put 1 Tohm from every node to ground (``rshunt=1e12``, 1 pA at 1 V) in
+every set of options. Run by hand on the decks of the CI run of 75b42ab, it got the address run
+at ff_hot and both checkerboards' wakes at sf_cold through on their first set, but not the
+active run at tt or the reads at fs_hot. A whole CI run with it was stopped after 20 minutes.
+By then the checkerboards had stopped five first sets on the same two nodes: the reads at
+fs_hot, sf_cold and ss_cold, and the inverse pattern's write at ff_hot and read at ss_cold,
+with 130 to 350 s lost on each. The read bench had stopped one more, at sf_cold and 70 C. The whole run
+of 75b42ab had stopped five first sets in the checkerboards, three of them wakes of about
+130 s, so the trial was dropped.
 
 Model
 -----
@@ -220,11 +233,11 @@ Planted faults
 
 The sense-enable fault leaves out the delay cell between the word-line cut tap and the SAE gate.
 SAE then fires about 0.1 ns earlier, but the word line still closes from the cut tap, and the
-bitlines stop splitting soon after it closes. The nominal split at the tail falls only from
-255 to 215 mV at sf_cold (228 to 275 mV at the other corners, nominal). Over 30 samples at
-sf_cold the row gives 169.6 mV with the fault, against 176.3 mV for the clean design in CI, so
-``weak_cell_split`` stays met. The fault is kept in as a listed miss. It runs at sf_cold alone with 10 samples, because the row's 150 runs would take about
-42 CPU-minutes for the fault.
+bitlines stop splitting soon after it closes. The nominal split at the tail falls only from 255
+to 215 mV at sf_cold (228 to 275 mV at the other corners, nominal). Over 30 samples at sf_cold
+the row gives 169.6 mV with the fault, against 176.3 mV for the clean design in CI, so
+``weak_cell_split`` stays met. The fault is kept in as a listed miss. It runs at sf_cold alone
+with 10 samples, because the row's 150 runs would take about 42 CPU-minutes for the fault.
 
 Mismatch runs
 -------------
