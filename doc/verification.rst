@@ -116,16 +116,16 @@ longer than at ``reltol=1e-4`` with a 100 ps step (2.77 against 2.62 ns at ss_co
 
 Most stops are on two nodes: ``sleep``, the static line from the host, and ``net12`` inside the
 sequencer register ``xn10``, between the two NMOS of a stack that are both off for most of a
-cycle. The checkerboards' reads at fs_hot stop there at the edge at 290 ns, with a 1 ns or a
-0.9 ns step. A trial put 1 Tohm from every node to ground (``rshunt=1e12``, 1 pA at 1 V) in
-every set of options. Run by hand on the decks of the CI run of 75b42ab, it got the address run
-at ff_hot and both checkerboards' wakes at sf_cold through on their first set, but not the
-active run at tt or the reads at fs_hot. A whole CI run with it was stopped after 20 minutes.
-By then the checkerboards had stopped five first sets on the same two nodes: the reads at
-fs_hot, sf_cold and ss_cold, and the inverse pattern's write at ff_hot and read at ss_cold,
-with 130 to 350 s lost on each. The read bench had stopped one more, at sf_cold and 70 C. The whole run
-of 75b42ab had stopped five first sets in the checkerboards, three of them wakes of about
-130 s, so the trial was dropped.
+cycle. The checkerboards' reads at fs_hot stop there at the edge at 290 ns, with a 1 ns or a 0.9
+ns step. A trial put 1 Tohm from every node to ground (``rshunt=1e12``, 1 pA at 1 V) in every
+set of options. Run by hand on the decks of the CI run of 75b42ab, it got the address run at
+ff_hot and both checkerboards' wakes at sf_cold through on their first set, but not the active
+run at tt or the reads at fs_hot. A whole CI run with it was stopped after 20 minutes. By then
+the checkerboards had stopped five first sets on the same two nodes: the reads at fs_hot,
+sf_cold and ss_cold, and the inverse pattern's write at ff_hot and read at ss_cold, with 130 to
+350 s lost on each. The read bench had stopped one more, at sf_cold and 70 C. The whole run of
+75b42ab had stopped five first sets in the checkerboards, three of them wakes of about 130 s, so
+the trial was dropped.
 
 Model
 -----
@@ -317,7 +317,11 @@ CPU ledger
 
 CPU time of the CI run of 75b42ab, ``.ci/run`` on a clean clone with an empty HOME, under
 ``/usr/bin/time``: 19,495 CPU-seconds (325 CPU-minutes, user plus system) and 44.2 minutes on 8
-cores, with nothing else running on the machine. Each ngspice run is single-threaded and
+cores, with nothing else running on the machine. The last CI run, of 4e82307 (the same benches
+and circuits, with docs and a Makefile target after them), gave the same figures and the same
+solver attempts in 19,340 CPU-seconds (322 CPU-minutes) and 43.6 minutes, its longest ngspice
+runs being the address run at ff_hot on its second set (502 s) and the checkerboards' reads at
+fs_hot (486 and 482 s). Each ngspice run is single-threaded and
 signoff ran eight at a time on the eight cores, so the time from a run's deck to its log in
 the CI's run folders stands for its CPU time; those times add up to about 19,070 s. The rest
 is the sequencer's flow, the planted fault that runs its own ``signoff sim`` in a copy, and

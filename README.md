@@ -35,15 +35,16 @@ power switch and sequencer as schematics. The cell margins and the sense-amplifi
 from the schematics of the bitcell and the sense amplifier. The Source column says which.
 
 Each figure is the worst over the corners (and samples) that its row runs, from the CI run
-(`.ci/run`) of commit 75b42ab on a clean clone with an empty HOME. That run ended
+(`.ci/run`) of commit 4e82307 on a clean clone with an empty HOME. That run ended
 `SIGNOFF OPEN` on `signoff/buka.toml` with all 35 rows met and two planted faults listed as
-misses, in 44.2 minutes and 325 CPU-minutes on 8 cores. On `signoff/column.toml` the column
+misses, in 43.6 minutes and 322 CPU-minutes on 8 cores. The run of 75b42ab, which has the same
+benches and circuits, gave the same figures. On `signoff/column.toml` the column
 passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of its row.
 signoff reports that row as "met on the schematic" and does not count it, because the decoder,
 control and power switch in the read bench are not drawn, so it stands in `signoff/pending` as
-a tool row. signoff labels every whole-macro figure "schematic" for the same reason. The
-figures of the rows that were built before are those of the CI run of c26d3ef, the first with
-the extracted column.
+a tool row. signoff labels every whole-macro figure "schematic" for the same reason. The rows
+that were built before give the same figures as in the CI run of c26d3ef, the first with the
+extracted column.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
