@@ -4,6 +4,7 @@ Run from the project root by signoff as a command bench.
 """
 
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -152,18 +153,19 @@ def read_currents(folder, header, netlist, name, cells):
 
 # BITLINE CAPACITANCE AND SENSING
 
-def column_lines(name, bl, blb, sae, word_lines, q):
-    return [f"x{name} {bl} {blb} {word_lines} pre_off wen_off {sae} iso_off dq_off {q} vdd vdd 0 column",
-            f"c{name}_q {q} 0 20f", f"x{name}_load {q}_load {q} vdd 0 sg13g2_inv_1"]
+def column_lines(name, bl, blb, sae, iso, q, vddp="vdd", vdda="vdd", load_supply="vdd"):
+    """One extracted column, idle but for SAE, with Q loaded as in the macro."""
+    word_lines = " ".join(["wl_off"] * 16)
+    return [f"x{name} {bl} {blb} {word_lines} pre_off wen_off {sae} {iso} dq_off {q} {vddp} {vdda} 0 column",
+            f"c{name}_q {q} 0 20f", f"x{name}_load {q}_load {q} {load_supply} 0 sg13g2_inv_1"]
 
 
 def bitline_deck(includes):
     """BL of one column, precharge off, discharged by a known current."""
-    word_lines = " ".join(["wl_off"] * 16)
     lines = ["bitline capacitance of the extracted column", *includes, "", "vdd vdd 0 {vdd}",
              "vpre pre_off 0 {vdd}", "vlow wl_off 0 0", "vwen wen_off 0 0", "vsae sae_off 0 0",
              "viso iso_off 0 0", "vdq dq_off 0 0", "ipull bl 0 pwl(0 0 0.1n 0 0.11n 10u)",
-             *column_lines("col", "bl", "blb", "sae_off", word_lines, "q"),
+             *column_lines("col", "bl", "blb", "sae_off", "iso_off", "q"),
              ".ic v(bl)={vdd} v(blb)={vdd} v(xcol.xsense_hold)=0 v(xcol.xsense_hold_b)={vdd}",
              *(f".ic v(xcol.xcell{word}_q)=0 v(xcol.xcell{word}_qb)={{vdd}}" for word in range(16))]
     control = ["tran 10p 0.8n 0 10p", "meas tran v_start find v(bl) at=0.2n", "meas tran v_end find v(bl) at=0.7n",
@@ -179,7 +181,6 @@ def sense_deck(includes, sae_edge_ns):
     latches fire together, as in a read, so VDDP sags as it does there. SAE comes from the
     control's own output buffer, fed with the edge that the path deck measured at SAE.
     """
-    word_lines = " ".join(["wl_off"] * 16)
     ramp = sae_edge_ns / 0.6
     lines = ["sense amplifier resolve and output delay on the extracted column", *includes, "",
              *powered(), "vload vdd_load 0 {vdd}", "vpre pre_off 0 {vdd}", "vlow wl_off 0 0",
@@ -194,8 +195,8 @@ def sense_deck(includes, sae_edge_ns):
         name = f"col{index}"
         low, high, held = ("blb", "bl", 0) if polarity == "one" else ("bl", "blb", 1)
         nodes = {"bl": f"bl{index}", "blb": f"blb{index}"}
-        lines += [f"x{name} bl{index} blb{index} {word_lines} pre_off wen_off sae iso_ao dq_off q{index} vddp vdda 0 column",
-                  f"c{name}_q q{index} 0 20f", f"x{name}_load q{index}_load q{index} vdd_load 0 sg13g2_inv_1"]
+        lines += column_lines(name, nodes["bl"], nodes["blb"], "sae", "iso_ao", f"q{index}",
+                              "vddp", "vdda", "vdd_load")
         # The output latch holds the other value, so Q must switch.
         lines += [f".ic v({nodes[low]})={{vdd-{split / 1000}}} v({nodes[high]})={{vdd}}",
                   f".ic v(x{name}.xsense_hold)={{vdd*{held}}} v(x{name}.xsense_hold_b)={{vdd*{1 - held}}}",
@@ -269,8 +270,6 @@ def mean_sigma(values):
 # MODEL PARAMETERS
 
 def parameters(folder, header, netlist, includes, vdd):
-    import os
-
     figures = {}
     log = ngspice(folder, "path", path_deck(includes, netlist))
     for name in ("clk_to_wl_ns", "wl_to_sae_ns", "wl_on_ns", "sae_edge_ns"):
@@ -333,15 +332,15 @@ def main():
     def work():
         host.kit_cells(folder, netlist)
         includes = host.project_includes(header, netlist, folder)
-        includes.append(f".include {ROOT / 'netlist' / 'bitcell.spice'}")
-        path = parameters(folder, header, netlist, includes, vdd)
+        cells = [f".include {ROOT / 'netlist' / 'bitcell.spice'}"]
+        path = parameters(folder, header, netlist, includes + cells, vdd)
         try:
             params = model.load(path)
             terms = model.access(params)
             fail = model.failures(params)
         except model.ModelError as error:
             raise BenchError(str(error)) from None
-        transistor, attempts = transistor_access(folder, includes[:-1])
+        transistor, attempts = transistor_access(folder, includes)
         (folder / "model_report.txt").write_text(model.report(params, transistor) + "\n")
         figures = {"access_ns": terms["access_ns"], "transistor_access_ns": transistor,
                    "access_error_pct": model.error_pct(terms["access_ns"], transistor),

@@ -192,9 +192,9 @@ def hold_margin_mv(vdda_v, hold):
 
 
 def failures(params, vdda_v=None):
-    """Failure probability of one cell and of the array for each mechanism, with their sigma.
+    """Failure probability of each mechanism with its sigma, and of one cell and the array.
 
-    Probabilities are also given as log10, which stays finite far beyond a double's range.
+    The cell and array are given as log10, which stays finite far beyond a double's range.
     """
     vdda_v = params["clamp_vdda_v"] if vdda_v is None else vdda_v
     hold_mean, hold_sigma = hold_margin_mv(vdda_v, params["hold"])
@@ -214,10 +214,9 @@ def failures(params, vdda_v=None):
         cell_log = -math.inf
     else:
         cell_log = largest + math.log10(sum(10 ** (value - largest) for value in logs.values()))
-    cell = 1.0 - math.prod(1.0 - probability for probability, _ in mechanisms.values())
     smallest = min(sigmas for _, sigmas in mechanisms.values())
-    return {"vdda_v": vdda_v, "mechanisms": mechanisms, "log10": logs, "cell": cell,
-            "cell_log10": min(cell_log, 0.0), "cell_sigma": smallest, "array": array_probability(cell),
+    return {"vdda_v": vdda_v, "mechanisms": mechanisms, "log10": logs,
+            "cell_log10": min(cell_log, 0.0), "cell_sigma": smallest,
             "array_log10": min(log10_array(cell_log), 0.0) if cell_log > -math.inf else -math.inf}
 
 
