@@ -49,7 +49,7 @@ Xd15 dq15 gclk_data d15 vddp vddp vss sg13g2_dfrbpq_1
 Xsettle_long settle gclk_time vddp vss sg13g2_dlygate4sd3_1  ; covers clock to Q of the registers
 Xsettle gclk_late settle vddp vss sg13g2_dlygate4sd1_1      ; margin for mismatch and corners
 Xwl_hold wl_hold sae_cut read_q vddp vss sg13g2_nand2_1
-Xwlen wlen gclk_late ce_q wl_hold run vddp vss sg13g2_and4_2
+Xwlen wlen gclk_late ce_q wl_hold run vddp vss sg13g2_and4_2   ; eight predecoder NAND3 inputs, 12 um of gate
 Xwen_and wen_raw gclk_late ce_q we_q run vddp vss sg13g2_and4_1
 Xwen wen wen_raw vddp vss sg13g2_buf_4              ; 16 write-driver gates and wire
 
@@ -70,6 +70,6 @@ Xsae sae sae_raw vddp vss sg13g2_buf_4              ; one inverter in each of 16
 * Precharge stays off until the word line and write enables have fallen, to avoid a fight
 * with the write drivers at the falling edge.
 Xpre_nor pre_on gclk wlen wen vddp vss sg13g2_nor3_1
-Xpre pre_n pre_on vddp vss sg13g2_inv_4
+Xpre pre_n pre_on vddp vss sg13g2_inv_4                       ; 16 precharges, 24 um of PMOS gate and 15 fF of wire
 
 .ends control
