@@ -26,7 +26,8 @@ places.
    * - Area
      - column 4.29 by 80.76 um; macro about 15,000 um2, an estimate (see the area below)
    * - Access
-     - one cycle; Q is valid 3.07 ns after CLK at worst, and holds until the next read
+     - one cycle; Q is valid 3.07 ns after CLK at worst (CI run of 4e82307, extracted column),
+       and holds until the next read
 
 Operating conditions
 --------------------
@@ -182,10 +183,10 @@ Read and write timing
 ---------------------
 
 The host changes ``CE``, ``WE``, ``A`` and ``D`` between edges, and the control registers sample
-them on the rising edge of ``CLK``. In the whole-macro benches the inputs settle 8 ns before
-the edge; the least setup and hold times of the input registers were not characterised. A
-read opens the word line about 1.1 ns after the edge at tt, fires the sense amplifiers about
-0.2 ns later, and ``Q`` settles within the access time below. The word line closes as the
+them on the rising edge of ``CLK``. In the whole-macro benches the inputs settle 8 ns before the
+edge; the least setup and hold times of the input registers were not characterised. A read opens
+the word line about 1.1 ns after the edge at tt, fires the sense amplifiers about 0.2 ns later
+(the read below), and ``Q`` settles within the access time below. The word line closes as the
 sense amplifiers cut the bitlines away, so the bitline swing stays near the sensed split.
 Precharge waits until the word line and the write drivers are off.
 
@@ -250,8 +251,9 @@ the decoder, control, power switch and sequencer as schematics. Every row is met
 
 The sequencer passes its self-checking Icarus bench (``tests/sequencer_tb.sv``) with no
 failure and no unknown output after reset. Through the kit's stock OpenROAD flow
-(``scripts/sequencer_flow.sh``) it routes with no violation, with setup and hold slack of
-10.96 and 0.41 ns at the slow Liberty corner and 11.47 and 0.14 ns at the fast one, 5% derate.
+(``scripts/sequencer_flow.sh``) in the CI run of 4e82307 it routes with no violation, with
+setup and hold slack of 10.96 and 0.41 ns at the slow Liberty corner and 11.47 and 0.14 ns at
+the fast one, 5% derate.
 
 Margins and bit failures
 ------------------------
@@ -273,7 +275,9 @@ The read-current mechanism counts a cell as failed when its bitline split falls 
 .. image:: bitfail_vs_vdda.png
    :alt: Model hold-failure probability of a cell and of the array against VDDA
 
-The curves are the model's, for tt and for fs_hot, whose hold margin at its own clamp voltage
+The plot is made by ``make model``, which was run outside CI on the benches of 75b42ab; its
+parameter files are equal to those of the model bench in the CI run of 4e82307. The curves
+are the model's, for tt and for fs_hot, whose hold margin at its own clamp voltage
 is nearest to zero. At the clamp's voltage the hold margin is 32 sigma from zero at fs_hot and
 more at every other corner, so retention is not what limits the array. A Gaussian tail that
 far beyond 64 samples only says that the margin is large; the real tail of the margin is not
@@ -281,10 +285,10 @@ known to that depth. Hold failures of the array become likely only below about 0
 fs_hot and 0.15 V at tt. The crosses are the share of the 64 simulated cells that lost a lobe,
 at array voltages below the Gaussian's table (all 64 at 0.15 V and one at 0.2 V, fs_hot).
 
-Awake, at each corner's own supply, the weakest mechanism is the read SNM at the fast-NMOS
-corners (13.5 sigma from zero at ff_hot, 15.6 at fs_hot) and the read current at the slow-NMOS
-corners (15.7 sigma at ss_cold, 16.4 at sf_cold). The model table below gives the smallest
-distance at each corner.
+Awake, at each corner's own supply (model, CI run of 4e82307), the weakest mechanism is the read
+SNM at the fast-NMOS corners (13.5 sigma from zero at ff_hot, 15.6 at fs_hot) and the read
+current at the slow-NMOS corners (15.7 sigma at ss_cold, 16.4 at sf_cold). The model table below
+gives the smallest distance at each corner.
 
 Model of the access time
 ------------------------
@@ -302,8 +306,9 @@ the difference. The table gives the figures of the CI run of 4e82307. The model 
 .. include:: datasheet_model.rst
 
 The model's split is the linear one. It is higher than the split on the bitlines of the
-transistor read (361 mV at tt), because the cell current falls as the word line ramps and the
-bitline drops, but it only enters the resolve time through a logarithm.
+transistor read (361 mV at tt, 1.2 V, in the read plotted above), because the cell current falls
+as the word line ramps and the bitline drops, but it only enters the resolve time through a
+logarithm.
 
 Physical layout and area
 ------------------------
@@ -330,8 +335,9 @@ Notes
 * The macro has no feedback amplifier and no self-biased block, so no stability or start-up
   row applies.
 * The sense amplifier's offset is untrimmed. Its sigma is 9.0 mV at worst (ff_hot), and its
-  mean plus and less 3 sigma stay within +27.5 and -26.7 mV.
-* Two stretch rows, which gate nothing, are missed: the read access is 3.07 ns against 3 ns at
-  ss_cold and 70 C, and the sleep current 164.9 nA against 80 nA at ff_hot.
-* VDDP sags by up to 65 mV at a read (ff_hot, 70 C) against the plan's 50 mV. This is listed
-  in ``signoff/pending``.
+  mean plus and less 3 sigma stay within +27.5 and -26.7 mV (CI run of 4e82307, schematic).
+* Two stretch rows, which gate nothing, are missed in the CI run of 4e82307: the read access
+  (extracted column) is 3.07 ns against 3 ns at ss_cold and 70 C, and the sleep current
+  164.9 nA against 80 nA at ff_hot.
+* VDDP sags by up to 65 mV at a read (ff_hot, 70 C, CI run of 4e82307, extracted column)
+  against the plan's 50 mV. This is listed in ``signoff/pending``.

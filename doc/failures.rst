@@ -391,3 +391,14 @@ showed why: the word line and SAE were within 15 ps of the transistor read, but 
 The block runs now take VDDP from the power switch with its decoupling, and the sense run fires
 16 extracted columns together from the control's SAE buffer. The error is 0.8 to 3.3% over the
 corners.
+
+Hold sweep past the cells' limit
+--------------------------------
+
+The model's first hold sweep started at 0.10 V, where the operating point of the 64 butterflies
+failed at ss_cold and ngspice fell back to a transient start, so the bench stopped. The sweep
+now starts at 0.15 V. At fs_hot all 64 cells lose a lobe at 0.15 V and one at 0.2 V. Counted as
+0 mV, those cells made a Gaussian of zero mean and sigma, and the interpolated bit-failure curve
+showed a false plateau near 2% between 0.15 and 0.2 V. The Gaussian's table now holds only the
+array voltages where every cell keeps both lobes, and the cells lost below that are plotted as
+counts.

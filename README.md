@@ -76,15 +76,15 @@ extracted column.
 | Column DRC (kit's KLayout decks), LVS and extraction | 0 errors, match | 0 errors, match | | drawn column |
 | Our own LU.b and wide-metal spacing counts (`make rule-check`) | 0 | 0 on every rule | | drawn column |
 
-The drawn column made the read slower than the schematic with its estimated loads (2.73 to
-3.07 ns at ss_cold, 2.16 to 2.40 ns at tt) and raised the active current from 135.6 to
-147.8 uA, because the sense amplifier's local clock runs about 25 um of wire
-(`doc/failures.rst`). The weak-cell split and the word line to tail margin grew, because the
-tail now fires later. The read bench also prints the sag of VDDP at a read
-(`vddp_droop_mv`): 46 to 49 mV at ss_cold and up to 65.1 mV at ff_hot, 70 C, against the
-plan's 50 mV (listed in `signoff/pending`). Two of the eight read samples at ss_cold finished
-on their third set of solver options (`maxord=1`), which gives a shorter access (2.78 and
-2.83 ns) than the first set (`doc/verification.rst`).
+The drawn column made the read slower than the schematic with its estimated loads (2.73 to 3.07
+ns at ss_cold, 2.16 to 2.40 ns at tt, CI runs of d53eaf6 and c26d3ef) and raised the active
+current from 135.6 to 147.8 uA, because the sense amplifier's local clock runs about 25 um of
+wire (`doc/failures.rst`). The weak-cell split and the word line to tail margin grew, because
+the tail now fires later. The read bench also prints the sag of VDDP at a read
+(`vddp_droop_mv`): 46 to 49 mV at ss_cold and up to 65.1 mV at ff_hot, 70 C, against the plan's
+50 mV (CI run of 4e82307, extracted column, listed in `signoff/pending`). Two of the eight read
+samples at ss_cold finished on their third set of solver options (`maxord=1`), which gives a
+shorter access (2.78 and 2.83 ns) than the first set (`doc/verification.rst`).
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the read
@@ -113,11 +113,11 @@ make main     # builds the netlists and runs the checkerboard at tt, printing it
 
 `.ci/run` installs make, Python and Icarus Verilog with apt where they are missing, checks for
 ngspice, Yosys, OpenROAD and `signoff`, and calls `make check`, which installs the Python
-packages (numpy, scipy, pytest, matplotlib, klayout) into `build/venv`. It prints `signoff/pending` and exits non-zero on `SIGNOFF FAIL`
-or `SIGNOFF ERROR`. `make check` draws the column (`make layout`, written to
-`build/layout/column.gds`), runs pytest and our own rule check (`make rule-check`), and then
-`signoff run` on every configuration. Single benches run as `make BENCH CORNER=ss_cold`, which calls
-`signoff sim signoff/buka.toml BENCH --corner ss_cold`.
+packages (numpy, scipy, pytest, matplotlib, klayout) into `build/venv`. It prints
+`signoff/pending` and exits non-zero on `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make check` draws
+the column (`make layout`, written to `build/layout/column.gds`), runs pytest and our own rule
+check (`make rule-check`), and then `signoff run` on every configuration. Single benches run as
+`make BENCH CORNER=ss_cold`, which calls `signoff sim signoff/buka.toml BENCH --corner ss_cold`.
 
 ## Layout of the repository
 
