@@ -178,6 +178,16 @@ same bench on a copy with the SAE delay chain one stage short (``tests/faults``)
 access of 1.769 ns at tt against 1.795 ns on the transistors, where the clean design gives
 1.864 and 1.896 ns, so the model follows the change.
 
+The waveforms of the block runs at tt were read, written out by hand from the bench's decks with
+``wrdata`` added. In the path run the word line of word 3 rises to 1.218 V, SAE crosses half
+rail 0.205 ns after it and the word line falls 0.045 ns after SAE, so the bitline is taken to
+discharge until SAE. In the bitline run BL falls in a straight line, 94 mV in each 0.25 ns at 10
+uA. In the sense run the losing sense node of each read crosses half rail 0.32 to 0.35 ns after
+SAE (400 and 100 mV), the winner dips to 0.75 V and recovers, each Q switches once and stays,
+and VDDP sags to 1.142 V, against 63 mV of sag in the transistor read at tt. The transistor read
+at tt was read too: word line 1.110 ns after the clock (1.108 ns in the path run), SAE 0.206 ns
+later (0.205 ns) and SAE to Q of column 0 0.553 ns, against 0.537 ns in the model.
+
 The bit-failure part takes the read current, read SNM and hold SNM as Gaussian over the 64
 cells, and gives the tail below zero margin for one cell and for the 256-bit array, with the
 distance in sigma. Where a hold sweep finds a cell that has lost a lobe, that array voltage is
@@ -321,12 +331,16 @@ cores, with nothing else running on the machine. The last CI run, of 4e82307 (th
 and circuits, with docs and a Makefile target after them), gave the same figures and the same
 solver attempts in 19,340 CPU-seconds (322 CPU-minutes) and 43.6 minutes, its longest ngspice
 runs being the address run at ff_hot on its second set (502 s) and the checkerboards' reads at
-fs_hot (486 and 482 s). Each ngspice run is single-threaded and
-signoff ran eight at a time on the eight cores, so the time from a run's deck to its log in
-the CI's run folders stands for its CPU time; those times add up to about 19,070 s. The rest
-is the sequencer's flow, the planted fault that runs its own ``signoff sim`` in a copy, and
-the set-up. The budget is 8 CPU-minutes for each ngspice run and 150 CPU-minutes for the whole
-``.ci/run``.
+fs_hot (486 and 482 s). The final CI run, of f00d96c (the model bench's column lines written
+once, reasons beside two control drivers, and docs), gave the same figures, model results and
+solver attempts in 19,959 CPU-seconds (333 CPU-minutes) and 44.7 minutes, with about 2
+CPU-minutes of our own ngspice runs on the machine in its first minutes; its longest ngspice
+runs were address at ff_hot on its second set (520 s) and the checkerboards' reads at fs_hot
+(502 and 490 s). Each ngspice run is single-threaded and signoff ran eight at a time on the
+eight cores, so the time from a run's deck to its log in the CI's run folders stands for its CPU
+time; those times add up to about 19,070 s. The rest is the sequencer's flow, the planted fault
+that runs its own ``signoff sim`` in a copy, and the set-up. The budget is 8 CPU-minutes for
+each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
 
 .. list-table::
    :header-rows: 1

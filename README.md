@@ -38,7 +38,8 @@ Each figure is the worst over the corners (and samples) that its row runs, from 
 (`.ci/run`) of commit 4e82307 on a clean clone with an empty HOME. That run ended
 `SIGNOFF OPEN` on `signoff/buka.toml` with all 35 rows met and two planted faults listed as
 misses, in 43.6 minutes and 322 CPU-minutes on 8 cores. The run of 75b42ab, which has the same
-benches and circuits, gave the same figures. On `signoff/column.toml` the column
+benches and circuits, and the final one of f00d96c (333 CPU-minutes, 44.7 minutes) gave the
+same figures. On `signoff/column.toml` the column
 passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of its row.
 signoff reports that row as "met on the schematic" and does not count it, because the decoder,
 control and power switch in the read bench are not drawn, so it stands in `signoff/pending` as
