@@ -11,10 +11,9 @@ import host  # noqa: E402
 from host import ns  # noqa: E402
 
 PATTERN = 0xA5C3
-MAX_STEP = "1n"             # the edges set the step; a shorter cap only added timepoints
-# The idle state before the first edge is the same in every bench here, since every host input
-# starts low. Typed out by scripts/make_nodesets.py from a run of the read deck at tt.
-NODESET = Path(__file__).resolve().parent / "awake.nodeset"
+# The idle state before the first edge (host.AWAKE_NODESET) is the same in every bench here,
+# since every host input starts low. Typed out by scripts/make_nodesets.py from a run of the
+# read deck at tt.
 
 
 def awake():
@@ -44,8 +43,8 @@ def deck(title, cycles, saved, stop, control, contents=None):
         lines += host.awake_state(lambda word, bit: (contents[word] >> bit) & 1) + [""]
         # Every register, clock gate and gate output gets a nodeset at its idle level, so the
         # first Newton solve converges and no register comes up undecided under mismatch.
-        lines += ["* IDLE STATE", f".include {NODESET}", ""]
-        head = [f"tran 50p {ns(stop)} 0 {MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2"]
+        lines += [*host.nodesets(host.AWAKE_NODESET), ""]
+        head = [f"tran 50p {ns(stop)} 0 {host.MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2"]
         return "\n".join(lines + host.deck_end(options, saved, head + control))
     return build
 

@@ -1,5 +1,7 @@
 """Deck pieces shared by the whole-macro benches: host sources, the macro and its loads."""
 
+from pathlib import Path
+
 PERIOD = 20e-9
 HIGH = 10e-9
 FIRST_EDGE = 10e-9          # CLK starts low and rises at 10 ns, 30 ns, ...
@@ -13,10 +15,14 @@ CHECKER = 0x5555            # even words; odd words hold the complement
 # The stops are deterministic for a deck and come back with the sparse solver too, and each
 # of these got through every stop that the one before it hit, at 1.5 and 2 times the cost.
 SOLVER_ATTEMPTS = ["method=gear klu", "method=gear klu reltol=3e-4", "method=gear klu maxord=1"]
+# Largest time step of the awake runs. At 1 ns ngspice stopped on its time step at a clock edge
+# or a latch firing in some decks (address at ff_hot, the inverse checkerboard's read at
+# fs_hot, a write run without the sequencer at tt), and at 500 ps each of those finished on
+# its first set of options, for about 5% more CPU in a run that finished at 1 ns too.
+MAX_STEP = "500p"
 # Runs through the wake, where VDDP ramps: they stopped at the default reltol, and at a 1 ns
-# maximum step they stopped on an internal node of the ISO register. The operating point of
-# the sleep state goes straight to gmin stepping.
-WAKE_ATTEMPTS = ["method=gear klu noopiter reltol=3e-4", "method=gear klu noopiter maxord=1"]
+# maximum step they stopped on an internal node of the ISO register.
+WAKE_ATTEMPTS = ["method=gear klu reltol=3e-4", "method=gear klu maxord=1"]
 WAKE_MAX_STEP = "500p"
 
 
@@ -58,7 +64,10 @@ def source(name, steps, node=None, wire=None):
 
 
 def host_sources(cycles, first=FIRST_EDGE):
-    """CE, WE, A and D for a list of (ce, we, address, data) cycles, the first sampled at `first`."""
+    """CE, WE, A and D for a list of (ce, we, address, data) cycles, the first sampled at `first`.
+
+    A cycle whose inputs would change before time 0 holds its levels from the start.
+    """
     signals = {"ce": [(0.0, "0")], "we": [(0.0, "0")]}
     signals.update({f"a{i}": [(0.0, "0")] for i in range(4)})
     signals.update({f"d{i}": [(0.0, "0")] for i in range(16)})
@@ -68,7 +77,10 @@ def host_sources(cycles, first=FIRST_EDGE):
         values.update({f"a{i}": (address >> i) & 1 for i in range(4)})
         values.update({f"d{i}": (data >> i) & 1 for i in range(16)})
         for name, bit in values.items():
-            signals[name].append((change, level(bit)))
+            if change <= 0:
+                signals[name] = [(0.0, level(bit))]
+            else:
+                signals[name].append((change, level(bit)))
     lines = ["* HOST INPUTS"]
     for name, steps in signals.items():
         lines += source(name, steps)
@@ -130,15 +142,41 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
+# Operating-point statistics of every ngspice run of this bench, from its solver statistics:
+# (run, operating-point iterations, whether gmin or source stepping was needed).
+RUNS = []
+
+
+def solver_statistics(deck):
+    """The deck with `rusage all` as the last line of its control block."""
+    head, _, tail = deck.rpartition("\n.endc")
+    return deck if not _ or "rusage" in head else head + "\nrusage all\n.endc" + tail
+
+
+def operating_point_iterations(log):
+    """Newton iterations of the operating point: all iterations less the transient's."""
+    import re
+
+    total = re.findall(r"^Total iterations = (\d+)", log, re.M)
+    transient = re.findall(r"^Transient iterations = (\d+)", log, re.M)
+    return int(total[-1]) - int(transient[-1]) if total and transient else None
+
+
 def ngspice(folder, name, deck):
-    """Runs one deck in batch mode and returns its log, raising on any sign of failure."""
+    """Runs one deck in batch mode and returns its log, raising on any sign of failure.
+
+    Every run ends with its solver statistics in its log, and its operating point's iterations
+    are kept in RUNS for the bench's figures.
+    """
     import subprocess
 
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(solver_statistics(deck))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    stepping = "starting dynamic gmin stepping" in log.lower() or "starting source stepping" in log.lower()
+    RUNS.append((name, operating_point_iterations(log), stepping))
 
     # ngspice can exit 0 after an error in batch mode, so the log is read as well.
     lowered = log.lower()
@@ -187,8 +225,17 @@ def run_bench(name, work, digits=".4f"):
     except BenchError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    # the costliest operating point of the bench's runs, and how many of them needed stepping
+    iterations = [count for _, count, _ in RUNS if count is not None]
+    if iterations:
+        figures["op_iterations"] = str(max(iterations))
+    if RUNS:
+        figures["op_stepping_runs"] = str(sum(stepping for _, _, stepping in RUNS))
     for figure, value in figures.items():
         print(f"{figure} = {value if isinstance(value, str) else format(value, digits)}")
+    for run, count, stepping in RUNS:
+        print(f"{run}: operating point in {count} iterations{', through stepping' if stepping else ''}",
+              file=sys.stderr)
     return 0
 
 
@@ -218,6 +265,35 @@ def cell_state(stores_one, high=None):
     return lines
 
 
+# STARTING GUESSES
+# Every node that no .ic holds starts from a nodeset, typed out by scripts/make_nodesets.py
+# from a run at tt, so that the first Newton solve converges in a few iterations. Without them
+# the operating point of every run that starts asleep, and of every checkerboard run, fell
+# into gmin stepping: 388 iterations and about 87 CPU-seconds for the checkerboard's write run
+# at tt, against 7 with them. Each file holds one state; the cells' own nodes are left out of
+# them, since each deck sets its pattern itself.
+NODESETS = Path(__file__).resolve().parent
+AWAKE_NODESET = NODESETS / "awake.nodeset"                  # macro powered, host idle
+SLEEP_NODESET = NODESETS / "sleep.nodeset"                  # macro in the settled sleep state
+SEQUENCER_AWAKE_NODESET = NODESETS / "sequencer_awake.nodeset"  # READY, after its reset wake
+SEQUENCER_SLEEP_NODESET = NODESETS / "sequencer_sleep.nodeset"  # SLEEP and ISO high
+SEQUENCER_RESET_NODESET = NODESETS / "sequencer_reset.nodeset"  # in reset, clock low
+
+
+def nodesets(*files):
+    return ["* STARTING GUESS", *(f".include {path}" for path in files)]
+
+
+def nodeset_level(path, node):
+    """The level that a nodeset file gives one node, as written there."""
+    import re
+
+    match = re.search(rf"v\({re.escape(node)}\)=(\S+)", Path(path).read_text())
+    if not match:
+        raise BenchError(f"{path.name} gives no level for {node}")
+    return match.group(1)
+
+
 def awake_state(stores_one, iso=False):
     """Initial conditions of the powered macro, with the header on and every cell decided.
 
@@ -241,8 +317,39 @@ def awake_state(stores_one, iso=False):
 
 # SETTLED SLEEP STATE
 
+# Blocks around the column that stay schematics; a configuration may leave them to the bench.
+PERIPHERY = ("row_decoder", "control", "power_switch")
+
+
+def periphery(folder, netlist):
+    """Writes the periphery's schematics that signoff did not supply, and returns their text.
+
+    The column's configuration lists the drawn column alone in its read bench, so that its row
+    is judged on the extraction, and the bench brings the decoder, control and power switch
+    itself. Their kit devices are called as the kit's subcircuits, as signoff calls them.
+    """
+    import re
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    supplied = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    lines = ["* Periphery schematics from netlist/, written by bench/host.py for this run"]
+    for name in PERIPHERY:
+        if name in supplied:
+            continue
+        for line in (root / "netlist" / f"{name}.spice").read_text().splitlines():
+            line = line.split(";")[0].rstrip()
+            lines.append("X" + line if re.match(r"^M\S*\s.*\bsg13_(lv|hv)_[np]mos\b", line, re.I) else line)
+    text = "\n".join(lines) + "\n"
+    (folder / "periphery.spice").write_text(text)
+    return text
+
+
 def kit_cells(folder, netlist):
-    """Copies the kit's subcircuits that the netlists use and signoff did not supply."""
+    """Copies the kit's subcircuits that the netlists use and signoff did not supply.
+
+    The periphery that signoff did not supply is written beside them first.
+    """
     import os
     import re
     from pathlib import Path
@@ -250,7 +357,7 @@ def kit_cells(folder, netlist):
     root = Path(__file__).resolve().parent.parent
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     sources = [Path(netlist)] + [root / "netlist" / f"{name}.spice" for name in ("buka", "buka_sequencer")]
-    text = "\n".join(path.read_text() for path in sources)
+    text = "\n".join(path.read_text() for path in sources) + "\n" + periphery(folder, netlist)
     defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
     wanted = set(re.findall(r"^X\S*\s.*\b(sg13g2_\w+)\s*$", text, re.M | re.I)) - defined
     found = {}
@@ -282,7 +389,8 @@ def project_includes(header, netlist, folder):
     drawn_column(netlist)
     root = Path(__file__).resolve().parent.parent
     files = ["buka", "buka_sequencer"]
-    return [f".include {header}", f".include {netlist}", f".include {folder / 'kit_cells.spice'}"] + [
+    return [f".include {header}", f".include {netlist}", f".include {folder / 'periphery.spice'}",
+            f".include {folder / 'kit_cells.spice'}"] + [
         f".include {root / 'netlist' / (name + '.spice')}" for name in files]
 
 
@@ -305,8 +413,8 @@ def sequencer_sleep_state(folder, header, netlist, asleep=True):
     request_steps = [(0.0, "0"), (request, "{vdd}")] if asleep else [(0.0, "0")]
     lines = ["sequencer alone from reset into sleep", *project_includes(header, netlist, folder), "",
              *sequencer(), *source("rst_n", [(0.0, "0"), (5e-9, "{vdd}")]),
-             *source("sleep_req", request_steps), *clock(), "",
-             ".options method=gear klu reltol=1e-4 itl1=1000",
+             *source("sleep_req", request_steps), *clock(), "", *nodesets(SEQUENCER_RESET_NODESET), "",
+             ".options method=gear klu reltol=1e-4",
              ".save v(sleep) v(iso) v(ready) " + " ".join(f"v(xseq.{f}.net5)" for f in flops),
              ".control", f"tran 50p {ns(stop)} 0 200p"]
     for vector in ["v(sleep)", "v(iso)", "v(ready)"] + [f"v(xseq.{f}.net5)" for f in flops]:
@@ -322,23 +430,34 @@ def sequencer_sleep_state(folder, header, netlist, asleep=True):
     return state
 
 
-def sleep_state(stores_one, vdd, flop_levels=None):
+def sleep_state(stores_one, vdd, flop_levels=None, high=None):
     """Initial conditions for every cell (and sequencer register) of the settled sleep state.
 
     A nodeset is not enough here: when the first Newton solve fails, gmin stepping drops it
     and lands every cell on its metastable point. So the low node of every cell is held at
     0 V by .ic during the operating point, where it carries no current, and the high node is
-    left free to settle at VDDA with the clamp.
+    left free to settle at VDDA with the clamp, from a guess at VDDA's level in the sleep
+    nodeset (or at `high`, for a deck whose array is powered).
     """
-    return ["* SLEEP STATE", *cell_state(stores_one), *flop_state(vdd, flop_levels)]
+    guess = high or nodeset_level(SLEEP_NODESET, "xmem.vdda")
+    highs = []
+    for word in range(16):
+        for bit in range(16):
+            node = cell_node(word, bit, "q" if stores_one(word, bit) else "qb")
+            highs.append(f".nodeset v({node})={guess}")
+    return ["* SLEEP STATE", *cell_state(stores_one), *highs, *flop_state(vdd, flop_levels)]
 
 
-def flop_state(vdd, flop_levels=None):
-    """Every node of each sequencer register's slave side, consistent with its stored level."""
+def flop_state(vdd, flop_levels=None, block="xseq"):
+    """Every node of each register's slave side, consistent with its stored level.
+
+    The registers are the kit's sg13g2_dfrbpq and sg13g2_dfrbp cells of the sequencer, or of
+    the control block with block="xmem.xcontrol"; both have the same inner nodes.
+    """
     lines = []
     # Holding only the storage pair left the operating point unsolvable at ss_cold.
     for flop, level_now in (flop_levels or {}).items():
-        node = f"xseq.{flop}"
+        node = f"{block}.{flop}"
         if level_now > vdd / 2:
             held = {"net5": vdd, "net2": 0, "net1": 0, "net3": vdd, "net11": 0}
         else:
@@ -353,7 +472,7 @@ def sleeping_macro(header, netlist, folder):
             "* SUPPLY AND SLEEP CONTROLS", "vdd vdd 0 {vdd}",
             *source("sleep", [(0.0, "{vdd}")]), *source("iso", [(0.0, "{vdd}")]),
             "", "* HOST IDLE, CLOCK STOPPED LOW", *source("clk", [(0.0, "0")]),
-            *host_sources([]), "", *macro(), ""]
+            *host_sources([]), "", *macro(), "", *nodesets(SLEEP_NODESET), ""]
 
 
 def settle_check(control, start, end):

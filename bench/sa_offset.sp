@@ -29,7 +29,10 @@ riso iso_in iso 1k
 xsa bl blb sae iso q vddp 0 sense_amp
 cq q 0 20f
 xload q_load q vdd 0 sg13g2_inv_1
-.nodeset v(xsa.hold)=0 v(xsa.hold_b)={vdd}
+* Every node starts from its level at the idle point, typed out by scripts/make_nodesets.py from
+* a run at tt, so the operating point of each run converges without gmin stepping; without
+* them about half of the mismatch draws went through it.
+.include sa_offset.nodeset
 
 .control
 save v(sae) v(vddp) v(xsa.sn) v(xsa.snb)

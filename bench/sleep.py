@@ -24,11 +24,9 @@ def deck(header, netlist, folder, vdd):
                f"meas tran vddp_sleep find v(xmem.vddp) at={ns(END)}", 'echo "vddp_sleep_v = $&vddp_sleep"']
     control = host.settle_check(control, START, END)
 
-    # Newton from the zero guess never converges here, so noopiter skips its 100 iterations and
-    # goes straight to gmin stepping, which lands on the DC point. A nodeset on VDDA converged
-    # in a few iterations, but stopped about 0.5 mV short on this high-impedance node, and VDDA
-    # then crept through the window. The state is static, so 50 ns steps cover the window.
-    lines += ["", ".options method=gear klu noopiter", ".save v(xmem.vdda) v(xmem.vddp) i(vdd)", ".control",
+    # The operating point starts from the sleep nodesets (host.sleeping_macro). The state is
+    # static, so 50 ns steps cover the window.
+    lines += ["", ".options method=gear klu", ".save v(xmem.vdda) v(xmem.vddp) i(vdd)", ".control",
               *control, ".endc", ".end", ""]
     return "\n".join(lines)
 

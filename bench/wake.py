@@ -13,8 +13,7 @@ from host import BenchError, ns  # noqa: E402
 RELEASE_EDGE = 50e-9            # the clock restarts here; sleep_req falls just after it
 FLAT_MV = 10
 WORD = 0
-# The run takes host.WAKE_ATTEMPTS and host.WAKE_MAX_STEP. The direct Newton solve never
-# converges from the sleep state; with itl1=1000 the failed attempt took most of the run's CPU.
+# The run takes host.WAKE_ATTEMPTS and host.WAKE_MAX_STEP, and starts from the sleep nodesets.
 
 
 def deck(header, netlist, folder, vdd, flops, options):
@@ -30,6 +29,7 @@ def deck(header, netlist, folder, vdd, flops, options):
              *host.host_sources([(0, 0, 0, 0)] * 4 + [(1, 0, WORD, 0), (0, 0, 0, 0)], RELEASE_EDGE), "",
              *host.macro(), ""]
     lines += host.sleep_state(lambda word, bit: (host.checkerboard(word) >> bit) & 1, vdd, flops)
+    lines += host.nodesets(host.SLEEP_NODESET, host.SEQUENCER_SLEEP_NODESET)
 
     control = [f"tran 100p {ns(stop)} 0 {host.WAKE_MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2",
                f"meas tran t_release when v(sleep_req)=half fall=1 td={ns(RELEASE_EDGE)}",

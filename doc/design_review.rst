@@ -24,8 +24,8 @@ not built yet name that part and stay open in ``signoff/pending``.
        block gates the clock with the kit's latch gate (``sg13g2_lgcp_1``), which takes ISO only
        while CLK is low.
      - ``checkerboard`` and ``checkerboard_inverse`` run entry and wake through the sequencer
-       netlist on transistors. The sequencer's own Icarus bench, with an access on the sampling
-       edge, is not built yet (open).
+       netlist on transistors. The sequencer's Icarus bench (``sequencer_bench``) runs an entry
+       with an access on the sampling edge, and a release at six places in the period.
    * - 2
      - A checkerboard depends on A[0] alone, so a predecoder ignoring A[1] or stuck high passes.
      - serious
@@ -66,7 +66,8 @@ not built yet name that part and stay open in ``signoff/pending``.
      - A reset during sleep turned the header on and let ISO fall too early.
      - moderate
      - The wake count after a reset is one edge longer.
-     - RTL done. The sequencer bench case with a reset during sleep is not built yet (open).
+     - ``sequencer_bench`` and ``sequencer_reset``: the Icarus bench resets the sequencer during
+       sleep and during the wake count, and checks SLEEP, ISO and READY at every edge.
    * - 8
      - The stretch array budget (0.21 nA a cell) cannot be met, because one access device per
        cell also leaks into a bitline near 0 V.
@@ -81,16 +82,17 @@ not built yet name that part and stay open in ``signoff/pending``.
      - Project bench ``sa_offset``: bisection of the input split at which the decision flips,
        30 fixed-seed samples at every corner. The ``read`` bench prints the smallest bitline
        split at SAE over all columns.
-     - ``sa_offset`` row (sigma at most 12 mV, every corner). The split of a 3-sigma weak cell
-       is not yet a row (open, see ``signoff/pending``).
+     - ``sa_offset`` row (sigma at most 12 mV, every corner), and ``weak_cell_split``: the
+       sense-node split when the tail conducts, mean less 3 sigma over the cell, timing and
+       amplifier mismatch, at least 120 mV at every corner.
    * - 10
      - A sleep request of one or two cycles went through the whole entry, so ready and the
        first read came 20 to 40 ns late.
      - serious
      - A request sampled low at E1 or E2, before SLEEP rises, cancels the entry on that edge
        (ISO low, READY high).
-     - RTL done and run in Icarus and on transistors at tt. The one- and two-cycle cases of the
-       sequencer bench are not built yet (open).
+     - ``sequencer_bench`` (one- and two-cycle requests that cancel, in Icarus) and
+       ``sequencer_transistors`` (cancel at E1 and E2 on the netlist, every corner).
 
 Two races were left to the design. WLEN waits for the registers' clock to Q after the internal
 clock, so the address has settled before any predecoder opens, and the ``address`` bench runs

@@ -402,3 +402,29 @@ now starts at 0.15 V. At fs_hot all 64 cells lose a lobe at 0.15 V and one at 0.
 showed a false plateau near 2% between 0.15 and 0.2 V. The Gaussian's table now holds only the
 array voltages where every cell keeps both lobes, and the cells lost below that are plotted as
 counts.
+
+Operating points through gmin stepping
+--------------------------------------
+
+Every checkerboard run, every run that starts asleep (``sleep``, ``wake``, the checkerboards'
+wake) and ``wake_forced`` reached its operating point only through gmin stepping, and so did
+about half of the ``sa_offset`` samples. In the checkerboard's write run at tt the first Newton
+solve hit a singular matrix (ngspice named ``xmem.xcontrol.we_q``) and gmin stepping took 388
+iterations and about 87 CPU-seconds, some 45 CPU-minutes over the ten checkerboard benches of a
+CI run. Every node that no ``.ic`` holds now starts from a nodeset typed out from a run of its
+state (``doc/verification.rst``, starting guesses), and each of those operating points takes 6
+to 15 iterations. In the sleep bench gmin stepping had also stopped 0.3 mV short on VDDA, within
+Newton's tolerance, which read the sleep current at tt 0.7% high (5.213 against 5.178 nA).
+
+Whole transients run again after a stop
+---------------------------------------
+
+A run that ngspice stops on its time step is run again from the start with the next set of
+solver options. At fs_hot the inverse checkerboard's single read run of 16 words stopped at the
+edge at 290 ns, after about 340 CPU-seconds, and its second set took 454 CPU-seconds more; with
+the operating points through gmin stepping the whole bench took 22 minutes on a quiet machine,
+and on a busy one it ran into its 45-minute time-out. The read now runs as two runs of eight
+words, the second from the state the first left, and the 500 ns of settled sleep run on their
+own at 50 ns steps, so a stop costs at most one short run. The awake runs also take a largest
+step of 500 ps in place of 1 ns: each deck that stopped at 1 ns finished at 500 ps
+(``doc/verification.rst``).

@@ -18,13 +18,16 @@ Benches
      - What it runs
      - Figures
    * - ``checkerboard``, ``checkerboard_inverse``
-     - Three transients of the whole macro with the sequencer netlist. The write run starts
-       awake, with the sequencer's registers at the levels of its awake state (from a short run
-       of the sequencer alone), writes the pattern to all 16 words and enters sleep. The wake
-       run starts from the settled sleep state holding what the write run left in every cell
-       and sequencer register, sleeps 500 ns with the clock stopped, releases, and ends once
-       READY is high, 2 ns before the first read. The read run starts from every cell, output
-       latch and register at the level the wake run left it, and reads all 16 words.
+     - Five transients of the whole macro with the sequencer netlist, each from the state the
+       one before ended in. The write run starts awake, with the sequencer's registers at the
+       levels of its awake state (from a short run of the sequencer alone), writes the pattern
+       to all 16 words and enters sleep. The sleep run starts from the settled sleep state
+       holding what the write run left in every cell and sequencer register, and sleeps 500 ns
+       with the clock stopped, at 50 ns steps as in ``sleep``. The wake run starts from every
+       node the sleep run handed over, sleeps 10 ns more, releases, and ends once READY is
+       high, 2 ns before the first read. Two read runs of eight words each follow; the second
+       starts 0.5 ns before its first edge with the control block's registers, cells, output
+       latches and sequencer as the first left them.
      - ``errors``, ``write_wrong_bits``, ``vdda_sleep_v``, ``vdda_drift_mv``
    * - ``address``
      - Words 1, 2, 4 and 8 start as the complement of their address in every nibble and are
@@ -103,29 +106,194 @@ exits with an error instead of printing a figure.
 The awake benches (``read``, ``address``, ``active``, all in ``bench/awake.py``) and the write
 run of each checkerboard start powered. VDDP, VDDA, the header gate, the SLEEP and ISO buffers,
 the output latches and both nodes of every cell are held by ``.ic`` during the operating point.
-The awake benches also include ``bench/awake.nodeset``, the idle level of every other node, so
-the first Newton solve converges without gmin stepping. Without these some mismatch draws at
-ss_cold had no operating point, and the nominal cells came up metastable.
+Without these some mismatch draws at ss_cold had no operating point, and the nominal cells
+came up metastable.
+
+Starting guesses
+~~~~~~~~~~~~~~~~
+
+Every node that no ``.ic`` holds starts from a nodeset. The files are typed out by
+``scripts/make_nodesets.py`` from the operating point of one run at tt, each for one state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - State
+     - Typed out from
+     - Used by
+   * - ``bench/awake.nodeset``
+     - macro powered, host idle
+     - ``read`` deck
+     - ``read``, ``address``, ``active``, ``model``'s transistor read, the checkerboards' write
+       and read runs
+   * - ``bench/sleep.nodeset``
+     - macro in the settled sleep state, cells left out
+     - ``sleep`` deck
+     - ``sleep``, ``wake``, the checkerboards' sleep and wake runs
+   * - ``bench/wake_forced.nodeset``
+     - macro powered with ISO high, cells left out
+     - ``wake_forced`` deck
+     - ``wake_forced``
+   * - ``bench/sequencer_awake.nodeset``, ``bench/sequencer_sleep.nodeset``,
+       ``bench/sequencer_reset.nodeset``
+     - the sequencer at READY, asleep, and in reset
+     - the checkerboard's write run, the ``wake`` deck, the sequencer's run alone
+     - the runs with the sequencer netlist
+   * - ``bench/sa_offset.nodeset``, ``bench/sae_margin.nodeset``
+     - the sense amplifier, and the margin bench, idle
+     - their own decks
+     - ``sa_offset``, ``sae_margin``
+
+A nodeset is only a starting guess. The cells' own nodes are left out of every file and set by
+each deck from its pattern: both nodes by ``.ic`` where the array is powered, and in the sleep
+state the low node by ``.ic`` and the high node by a nodeset at VDDA's level in
+``sleep.nodeset``. The sequencer's registers are held by ``.ic`` at the state the run before
+left them, and the control block's registers start idle before the first edge loads them. The
+files hold levels as shares of VDD, so they serve every corner; where Newton still failed from
+them (a mismatch draw far from tt), ngspice would go on to gmin stepping, and the bench reports
+it. Each whole-macro run prints its solver statistics (``rusage all``) at the end of its log,
+and each command bench prints ``op_iterations``, the most Newton iterations that one of its
+operating points took, and ``op_stepping_runs``, how many of its runs needed gmin or source
+stepping.
+
+Before the nodesets, every checkerboard run, every ``sleep``, ``wake`` and ``wake_forced`` run,
+and about half the ``sa_offset`` samples went through gmin stepping. The checkerboard's write
+run at tt took 388 Newton iterations and about 87 CPU-seconds for its operating point, against
+7 iterations with them. The sleep bench's operating point took 170 iterations and now takes 7,
+and its figures moved: at tt the sleep current is 5.178 nA against 5.213 nA and VDDA 0.8636 V
+against 0.8633 V. Both runs of the sleep deck at ``reltol=1e-5`` give 5.178 nA and 0.86361 V,
+so gmin stepping had stopped 0.3 mV short on VDDA, within the default Newton tolerance, and
+the nodeset start lands on the tighter answer. At ff_hot the sleep current is 164.91 nA and
+169.63 to 178.54 nA over the 10 samples, as in CI before.
 
 Every whole-macro run goes through ``host.ngspice_settled``. It runs at the default reltol with
-a 1 ns maximum step, and a run that ngspice stops on its time step is run again at
+a 500 ps maximum step, and a run that ngspice stops on its time step is run again at
 ``reltol=3e-4`` and then with backward Euler (``maxord=1``). The wake runs start at
-``reltol=3e-4``, with a 500 ps maximum step. Each bench prints ``solver_attempts``, and every
-attempt keeps its deck and log. At the default reltol the access time comes out about 0.1 ns
-longer than at ``reltol=1e-4`` with a 100 ps step (2.77 against 2.62 ns at ss_cold).
+``reltol=3e-4``, also with a 500 ps maximum step. Each bench prints ``solver_attempts``, and
+every attempt keeps its deck and log. At the default reltol the access time comes out about
+0.1 ns longer than at ``reltol=1e-4`` with a 100 ps step (2.77 against 2.62 ns at ss_cold).
 
-Most stops are on two nodes: ``sleep``, the static line from the host, and ``net12`` inside the
-sequencer register ``xn10``, between the two NMOS of a stack that are both off for most of a
-cycle. The checkerboards' reads at fs_hot stop there at the edge at 290 ns, with a 1 ns or a 0.9
-ns step. A trial put 1 Tohm from every node to ground (``rshunt=1e12``, 1 pA at 1 V) in every
-set of options. Run by hand on the decks of the CI run of 75b42ab, it got the address run at
-ff_hot and both checkerboards' wakes at sf_cold through on their first set, but not the active
-run at tt or the reads at fs_hot. A whole CI run with it was stopped after 20 minutes. By then
-the checkerboards had stopped five first sets on the same two nodes: the reads at fs_hot,
-sf_cold and ss_cold, and the inverse pattern's write at ff_hot and read at ss_cold, with 130 to
-350 s lost on each. The read bench had stopped one more, at sf_cold and 70 C. The whole run of
-75b42ab had stopped five first sets in the checkerboards, three of them wakes of about 130 s, so
-the trial was dropped.
+Stops on the time step
+~~~~~~~~~~~~~~~~~~~~~~
+
+The node that ngspice names in a stop is the first node, in the deck's order, whose Newton
+update missed its tolerance: ``xseq.xn10.net12`` is the first node of every deck with the
+sequencer, and ``sleep`` the first of every awake deck. A copy of a stopping deck with a
+resistor divider placed first still named ``sleep``, and with ``vntol=1e-4`` it stopped at the
+same instant, so that static line moved by more than 100 uV from one iteration to the next: the
+whole iterate had diverged, not that node. Every stop we saw came within 2.4 ns after a rising
+or falling clock edge: at the edge itself, within 1 ns of it, or, in reads, 2.0 to 2.4 ns after
+the rising edge, when the sense amplifiers fire. ngspice retries a time point from the last Newton iterate, and the
+kit's PSP devices, loaded through OSDI, have neither limiting nor a predicted start, so an
+iterate that has diverged is not recovered (read in ngspice's ``dctran.c`` and
+``osdiload.c``).
+
+These options were run on copies of four decks that stop at the default reltol and a 1 ns
+step: the write run at tt with the full nodeset (which finishes there), ``address`` at ff_hot
+(stops at 130.0 ns), the inverse checkerboard's 16-word read at fs_hot (stops at 290 ns) and a
+write run at tt with the sequencer replaced by static SLEEP and ISO lines (stops at 70.0 ns).
+CPU-seconds are for the whole run on one core of this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Write, tt
+     - ``address``, ff_hot
+     - Read, fs_hot
+     - Write without sequencer
+   * - default, 1 ns
+     - finishes, 261 s
+     - stops at 130.0 ns
+     - stops at 290 ns
+     - stops at 70.0 ns
+   * - default, 500 ps
+     - finishes, 274 s
+     - finishes, 334 s
+     - finishes, 313 s (with 90 s of gmin stepping)
+     - finishes, 246 s
+   * - ``reltol=3e-4``, 1 ns
+     -
+     - finishes, 500 s
+     - finishes, 454 s (CI)
+     - finishes, 362 s
+   * - ``abstol=1e-10``, 1 ns
+     - finishes, 274 s
+     - finishes, 312 s
+     - stops at 292.0 ns
+     - stops at 130.0 ns
+   * - ``abstol=1e-10 vntol=1e-5``, 1 ns
+     - finishes, 237 s
+     -
+     -
+     -
+   * - ``abstol=1e-10 vntol=1e-5 chgtol=1e-13``, 1 ns
+     - stops at 250.8 ns (also with ``itl4=30``)
+     - stops at 140.7 ns
+     -
+     -
+   * - the same, 500 ps
+     - stops at 70.9 ns
+     -
+     -
+     -
+   * - the same with ``reltol=3e-4``, 1 ns
+     - finishes, 186 s
+     - stops at 100.6 ns
+     -
+     -
+   * - ``chgtol=1e-13``, 1 ns and 500 ps
+     -
+     - stops at 30.7 and 20.8 ns
+     -
+     -
+   * - ``reltol=3e-4 vntol=1e-5``, 1 ns
+     -
+     - stops at 230 ns
+     -
+     -
+   * - ``reltol=3e-4 abstol=1e-10``, 1 ns
+     -
+     - finishes, 502 s
+     -
+     -
+   * - ``trtol=2``, 1 ns
+     -
+     - finishes, 510 s
+     -
+     -
+   * - ``maxord=1``, 1 ns
+     -
+     - stops at 130.0 ns
+     -
+     -
+   * - ``reltol=5e-4``, 1 ns
+     -
+     -
+     - stops at 132.1 ns
+     -
+   * - ``method=trap``, 1 ns
+     -
+     -
+     - stops at 112.4 ns
+     -
+   * - ``itl4=100``, the sparse solver, ``vntol=1e-4``, the MIM plates as plain capacitors
+     -
+     -
+     -
+     - each stops at 70.0 ns
+
+The looser ``chgtol`` is the only tolerance that cut the time points (789 against 2,470 over
+the write run's first 250 ns), and it made ngspice stop in every deck it was tried on; the
+looser ``abstol`` and ``vntol`` took 1 to 9% off and did not prevent the stops, so no tolerance
+is loosened. The 500 ps step got through each stop it was tried on, so it is the first set of
+every awake run.
+
+Earlier, ``rshunt=1e12`` (1 pA at 1 V from every node) was tried in every set of options. Run
+by hand on the decks of the CI run of 75b42ab, it got the address run at ff_hot and both
+checkerboards' wakes at sf_cold through on their first set, but not the active run at tt or
+the reads at fs_hot, and a whole CI run with it stopped more first sets, so it was dropped.
 
 Model
 -----

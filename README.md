@@ -41,11 +41,12 @@ misses, in 43.6 minutes and 322 CPU-minutes on 8 cores. The run of 75b42ab, whic
 benches and circuits, and the final one of f00d96c (333 CPU-minutes, 44.7 minutes) gave the
 same figures. On `signoff/column.toml` the column
 passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of its row.
-signoff reports that row as "met on the schematic" and does not count it, because the decoder,
-control and power switch in the read bench are not drawn, so it stands in `signoff/pending` as
-a tool row. signoff labels every whole-macro figure "schematic" for the same reason. The rows
-that were built before give the same figures as in the CI run of c26d3ef, the first with the
-extracted column.
+That configuration's read bench lists the drawn column alone and brings the schematics of the
+decoder, control and power switch itself, so signoff judges the row on the extracted column.
+In `signoff/buka.toml` the decoder, control and power switch are listed cells that are not
+drawn, so signoff labels every whole-macro figure "schematic", although every column in them
+is the extracted one. The rows that were built before give the same figures as in the CI run
+of c26d3ef, the first with the extracted column.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
