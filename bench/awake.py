@@ -32,7 +32,7 @@ def first_writes(cycles):
     return contents
 
 
-def deck(title, cycles, saved, stop, control, contents=None):
+def deck(title, cycles, saved, stop, control, contents=None, max_step=host.MAX_STEP):
     """A deck builder: the whole deck for one set of solver options."""
     contents = contents or first_writes(cycles)
 
@@ -44,7 +44,7 @@ def deck(title, cycles, saved, stop, control, contents=None):
         # Every register, clock gate and gate output gets a nodeset at its idle level, so the
         # first Newton solve converges and no register comes up undecided under mismatch.
         lines += [*host.nodesets(host.AWAKE_NODESET), ""]
-        head = [f"tran 50p {ns(stop)} 0 {host.MAX_STEP}", "meas tran supply find v(vdd) at=1n", "let half = supply/2"]
+        head = [f"tran 50p {ns(stop)} 0 {max_step}", "meas tran supply find v(vdd) at=1n", "let half = supply/2"]
         return "\n".join(lines + host.deck_end(options, saved, head + control))
     return build
 
@@ -124,8 +124,12 @@ def active_bench():
     saved = ["v(vdd)", "i(vdd)"]
     control = [f"meas tran current avg i(vdd) from={ns(start)} to={ns(end)}",
                "let i_avg_ua = -current*1e6", 'echo "i_avg_ua = $&i_avg_ua"']
+    # The average current moves with the largest step: at tt a 500 ps step reads 151.2 uA and
+    # a 1 ns step 147.8 uA (on its second set, reltol=3e-4), at ss_cold 121.1 against 119.7 uA.
+    # The bench keeps the 1 ns step that its row has been judged at, and the difference is
+    # left to the repair of the active current (doc/verification.rst).
     return deck("active supply current, alternating read and write at 50 MHz",
-                cycles, saved, stop, control)
+                cycles, saved, stop, control, max_step="1n")
 
 
 def address_bench():

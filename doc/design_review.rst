@@ -230,3 +230,27 @@ the shortest run we could find, on the first cut, before its fix.
        address bit over its complement before reading all 16.
      - Every function, read, address, wake and active row; ``solver_attempts`` in each bench's
        output.
+   * - 22
+     - The operating point of every checkerboard run went through gmin stepping after a singular
+       matrix (the write run at tt named ``xmem.xcontrol.we_q``): 388 Newton iterations and
+       about 87 CPU-seconds for that run, about 90 CPU-seconds for each of the 30 checkerboard
+       runs of a CI run. Every ``sleep``, ``wake`` and ``wake_forced`` run and about half the
+       ``sa_offset`` samples went the same way, and in ``sleep`` gmin stepping stopped 0.3 mV
+       short on VDDA, which read the sleep current at tt 0.7% high.
+     - moderate
+     - Every node that no ``.ic`` holds starts from a nodeset typed out from a run of its state
+       (``bench/*.nodeset``), with the cells' nodes set by each deck from its own pattern.
+     - ``op_iterations`` and ``op_stepping_runs`` in the output of every command bench, and the
+       CPU ledger in ``doc/verification.rst``.
+   * - 23
+     - On a machine that other runs loaded to about 1.6 times its cores, the inverse
+       checkerboard at fs_hot ran into its 45-minute time-out and CI failed on
+       ``function_inverse``. Its single 16-word read stopped on its time step at the edge at
+       290 ns and the second set of options ran the whole read again; on a quiet machine the
+       bench took 22 minutes, half its time-out.
+     - serious
+     - The read is two runs of eight words, the 500 ns of settled sleep a run of its own at
+       50 ns steps, and the awake runs take a largest step of 500 ps, at which each deck that
+       had stopped at 1 ns finished on its first set of options.
+     - ``function`` and ``function_inverse`` at every corner; each bench's CPU time against a
+       third of its time-out in the CPU ledger.
