@@ -125,9 +125,9 @@ def active_bench():
     control = [f"meas tran current avg i(vdd) from={ns(start)} to={ns(end)}",
                "let i_avg_ua = -current*1e6", 'echo "i_avg_ua = $&i_avg_ua"']
     # The average current moves with the largest step: at tt a 500 ps step reads 151.2 uA and
-    # a 1 ns step 147.8 uA (on its second set, reltol=3e-4), at ss_cold 121.1 against 119.7 uA.
-    # The bench keeps the 1 ns step that its row has been judged at, and the difference is
-    # left to the repair of the active current (doc/verification.rst).
+    # a 1 ns step 147.8 uA (on its second set, reltol=3e-4), at ss_cold 121.1 against 119.7 uA,
+    # since a 1 ns step undersamples the current's spikes. The bench keeps the 1 ns step that
+    # its row has been judged at; the converged figure stands in signoff/pending.
     return deck("active supply current, alternating read and write at 50 MHz",
                 cycles, saved, stop, control, max_step="1n")
 

@@ -67,12 +67,7 @@ def sleep_deck(header, netlist, folder, inverse, state, options):
     lines += [""] + host.macro() + [""]
 
     # the sleep state holds what the write run left in every cell and register
-    def stores_one(word, bit):
-        return state[f"v({host.cell_node(word, bit)})"] > state[f"v({host.cell_node(word, bit, 'qb')})"]
-
-    flop_levels = {flop: state[f"v(xseq.{flop}.net5)"] for flop in flops}
-    lines += host.sleep_state(stores_one, vdd, flop_levels)
-    lines += host.nodesets(host.SLEEP_NODESET, host.SEQUENCER_SLEEP_NODESET)
+    lines += settled_sleep(state, vdd)
 
     # Nothing moves in the settled state, so 50 ns steps cover the window, as in the sleep bench.
     saved = ["v(vdd)", "v(ready)", "v(iso)", "v(sleep)"] + handed_over(flops)
@@ -85,8 +80,18 @@ def sleep_deck(header, netlist, folder, inverse, state, options):
     return "\n".join(lines + host.deck_end(options, saved, control))
 
 
+def settled_sleep(state, vdd):
+    """The settled sleep state holding the cells and sequencer registers as `state` has them."""
+    def stores_one(word, bit):
+        return state[f"v({host.cell_node(word, bit)})"] > state[f"v({host.cell_node(word, bit, 'qb')})"]
+
+    flop_levels = {flop: state[f"v(xseq.{flop}.net5)"] for flop in host.sequencer_flops()}
+    return [*host.sleep_state(stores_one, vdd, flop_levels),
+            *host.nodesets(host.SLEEP_NODESET, host.SEQUENCER_SLEEP_NODESET)]
+
+
 def wake_deck(header, netlist, folder, inverse, state, options):
-    """From the end of the sleep run: release, wake and the sequencer's count to READY."""
+    """From the state the sleep run ended in: release, wake and the sequencer's count to READY."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     handoff = RELEASE_EDGE + 4 * host.PERIOD - 2e-9
     flops = host.sequencer_flops()
@@ -100,11 +105,11 @@ def wake_deck(header, netlist, folder, inverse, state, options):
     lines += host.host_sources([(0, 0, 0, 0)] * 4, RELEASE_EDGE) + [""]
     lines += host.macro() + [""]
 
-    # every cell, output latch and register as the sleep run left it, at its own voltage
-    lines += ["* STATE AT THE END OF THE SLEEP RUN"]
-    lines += [f".ic {vector}={state[vector]:.6g}" for vector in handed_over([])]
-    lines += host.flop_state(vdd, {flop: state[f"v(xseq.{flop}.net5)"] for flop in flops})
-    lines += host.nodesets(host.SLEEP_NODESET, host.SEQUENCER_SLEEP_NODESET)
+    # The settled sleep state again, holding what the sleep run left in every cell and
+    # register. Held at every handed-over level by .ic, the operating point went through gmin,
+    # true gmin and source stepping at ss_cold (2,012 iterations); the sleep run shows that the
+    # settled state does not move.
+    lines += settled_sleep(state, vdd)
 
     saved = ["v(vdd)", "v(ready)", "v(iso)", "v(sleep)"] + handed_over(flops)
     control = [f"tran 100p {ns(handoff)} 0 {host.WAKE_MAX_STEP}"] + end_values(saved, handoff)

@@ -175,12 +175,15 @@ def ngspice(folder, name, deck):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    stepping = "starting dynamic gmin stepping" in log.lower() or "starting source stepping" in log.lower()
-    RUNS.append((name, operating_point_iterations(log), stepping))
-
     # ngspice can exit 0 after an error in batch mode, so the log is read as well.
     lowered = log.lower()
     failed = any(line.strip().startswith("error") or "error:" in line for line in lowered.splitlines())
+    # A DC sweep's iterations are not an operating point's, and a stopped run's are not whole,
+    # so only transient runs that finished are counted.
+    stepping = "starting dynamic gmin stepping" in lowered or "starting source stepping" in lowered
+    transient = any(line.strip().startswith("tran ") for line in deck.splitlines())
+    counted = transient and not failed and result.returncode == 0 and "interrupted" not in lowered
+    RUNS.append((name, operating_point_iterations(log) if counted else None, stepping))
     if result.returncode != 0 or failed or "interrupted" in lowered or "gmin stepping failed" in lowered:
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
     if "transient op" in lowered:
@@ -234,8 +237,8 @@ def run_bench(name, work, digits=".4f"):
     for figure, value in figures.items():
         print(f"{figure} = {value if isinstance(value, str) else format(value, digits)}")
     for run, count, stepping in RUNS:
-        print(f"{run}: operating point in {count} iterations{', through stepping' if stepping else ''}",
-              file=sys.stderr)
+        iterations = "stopped" if count is None else f"{count} iterations"
+        print(f"{run}: operating point {iterations}{', through stepping' if stepping else ''}", file=sys.stderr)
     return 0
 
 

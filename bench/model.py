@@ -61,7 +61,7 @@ def wiring_ff(netlist, net):
 # operating point of the sense deck went through gmin stepping, which took a third of its run.
 
 def idle_nodesets(blocks, columns=()):
-    pairs = re.findall(r"v\(xmem\.([^)]*)\)=(\S+)", awake.NODESET.read_text())
+    pairs = re.findall(r"v\(xmem\.([^)]*)\)=(\S+)", host.AWAKE_NODESET.read_text())
     guesses = [f"v({name})={value}" for name, value in pairs if name.split(".")[0] in blocks]
     for column in columns:
         guesses += [f"v({column}.{name[len('xcol0.'):]})={value}" for name, value in pairs

@@ -288,7 +288,48 @@ The looser ``chgtol`` is the only tolerance that cut the time points (789 agains
 the write run's first 250 ns), and it made ngspice stop in every deck it was tried on; the
 looser ``abstol`` and ``vntol`` took 1 to 9% off and did not prevent the stops, so no tolerance
 is loosened. The 500 ps step got through each stop it was tried on, so it is the first set of
-every awake run.
+every awake run but ``active``.
+
+A smaller step must not move a figure beyond the solver's own spread, which we take as the
+change from the default reltol to ``reltol=3e-4`` at the same step. The read bench at tt and
+ss_cold, 1.08 V, each run by hand from the bench's own decks (extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 ns (access, split, VDDP sag)
+     - 500 ps
+     - ``reltol=3e-4``, 1 ns
+   * - tt, -10 C
+     - 2.3946 ns, 276.84 mV, 53.27 mV
+     - 2.3947 ns, 276.96 mV, 53.14 mV
+     - 2.3426 ns, 280.04 mV, 53.36 mV
+   * - tt, 70 C
+     - 2.3986 ns, 278.82 mV, 56.32 mV
+     - 2.3990 ns, 278.85 mV, 56.17 mV
+     - 2.3737 ns, 279.38 mV, 55.96 mV
+   * - ss_cold, -10 C
+     - 3.0677 ns, 277.67 mV, 46.20 mV
+     - 3.0585 ns, 278.07 mV, 46.07 mV
+     - 2.9404 ns, 272.90 mV, 46.55 mV
+   * - ss_cold, 70 C
+     - 3.0716 ns, 261.77 mV, 48.68 mV
+     - 3.0721 ns, 261.77 mV, 48.55 mV
+     - 2.9756 ns, 272.75 mV, 48.70 mV
+
+The 500 ps step moves the access by at most 9 ps, the split by at most 0.4 mV and the sag by at
+most 0.15 mV, where the reltol moves them by 25 to 127 ps, 0.5 to 11 mV and up to 0.4 mV. Every
+read gives 0 wrong bits. The ``address`` and checkerboard figures are counts of wrong bits.
+
+The active current is the exception. At tt the 1 ns step stops on its first set and reads
+147.79 uA on ``reltol=3e-4``; the 500 ps step reads 151.21 uA on its first set, a 250 ps step
+152.11 uA, and ``reltol=1e-4`` with a 200 ps step 151.17 uA. At ss_cold the 1 ns step reads
+119.66 uA (119.46 uA at ``reltol=3e-4``) and the 500 ps step 121.09 uA. The average is taken
+over the time points of ``i(vdd)``, so at 1 ns it undersamples the current's spikes, and the
+converged figure at tt is over the 150 uA limit. The ``active`` bench keeps the 1 ns step at
+which its row has been judged, and the converged figure stands in ``signoff/pending``
+(``active_current_converged``) for the repair of the active current.
 
 Earlier, ``rshunt=1e12`` (1 pA at 1 V from every node) was tried in every set of options. Run
 by hand on the decks of the CI run of 75b42ab, it got the address run at ff_hot and both
