@@ -281,6 +281,9 @@ SLEEP_NODESET = NODESETS / "sleep.nodeset"                  # macro in the settl
 SEQUENCER_AWAKE_NODESET = NODESETS / "sequencer_awake.nodeset"  # READY, after its reset wake
 SEQUENCER_SLEEP_NODESET = NODESETS / "sequencer_sleep.nodeset"  # SLEEP and ISO high
 SEQUENCER_RESET_NODESET = NODESETS / "sequencer_reset.nodeset"  # in reset, clock low
+# wake_forced has no nodeset: in its forced start the sense amplifiers' set nodes have more than
+# one solution, and a nodeset from tt chose another one than gmin stepping does at ff_hot (the
+# highest word line 1.18 against 3.34 mV), so it would decide a state that the deck does not set.
 
 
 def nodesets(*files):
@@ -433,21 +436,22 @@ def sequencer_sleep_state(folder, header, netlist, asleep=True):
     return state
 
 
-def sleep_state(stores_one, vdd, flop_levels=None, high=None):
+def sleep_state(stores_one, vdd, flop_levels=None, guesses=True):
     """Initial conditions for every cell (and sequencer register) of the settled sleep state.
 
     A nodeset is not enough here: when the first Newton solve fails, gmin stepping drops it
     and lands every cell on its metastable point. So the low node of every cell is held at
     0 V by .ic during the operating point, where it carries no current, and the high node is
     left free to settle at VDDA with the clamp, from a guess at VDDA's level in the sleep
-    nodeset (or at `high`, for a deck whose array is powered).
+    nodeset (with guesses=False, from no guess).
     """
-    guess = high or nodeset_level(SLEEP_NODESET, "xmem.vdda")
     highs = []
-    for word in range(16):
-        for bit in range(16):
-            node = cell_node(word, bit, "q" if stores_one(word, bit) else "qb")
-            highs.append(f".nodeset v({node})={guess}")
+    if guesses:
+        guess = nodeset_level(SLEEP_NODESET, "xmem.vdda")
+        for word in range(16):
+            for bit in range(16):
+                node = cell_node(word, bit, "q" if stores_one(word, bit) else "qb")
+                highs.append(f".nodeset v({node})={guess}")
     return ["* SLEEP STATE", *cell_state(stores_one), *highs, *flop_state(vdd, flop_levels)]
 
 

@@ -15,8 +15,6 @@ DATA = 0xFFFF               # every column writes the opposite of half the row's
 ISO_FALL = 21e-9            # just after the edge at 20 ns, as the sequencer releases ISO
 FIRST_READ = 40e-9          # the window ends just before the first access after ISO
 WINDOW_END = FIRST_READ - 0.5e-9
-# The forced start, powered with ISO high, typed out by scripts/make_nodesets.py from a run at tt
-NODESET = Path(__file__).resolve().parent / "wake_forced.nodeset"
 
 
 def forced_state(vdd):
@@ -61,9 +59,8 @@ def deck(header, netlist, folder, vdd, options):
              "vdd vdd 0 {vdd}", *host.source("sleep", [(0.0, "0")], wire="100f"),
              *host.source("iso", [(0.0, "{vdd}"), (ISO_FALL, "0")], wire="100f"), "",
              *clock(), "", *inputs, "", *host.macro(), ""]
-    lines += host.sleep_state(lambda word, bit: (host.checkerboard(word) >> bit) & 1, vdd, high="{vdd}")
+    lines += host.sleep_state(lambda word, bit: (host.checkerboard(word) >> bit) & 1, vdd, guesses=False)
     lines += forced_state(vdd)
-    lines += host.nodesets(NODESET)
 
     wordlines = [f"v(xmem.wl{row})" for row in range(16)]
     saved = ["v(vdd)", "v(xmem.wen)", *wordlines]

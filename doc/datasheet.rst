@@ -240,7 +240,7 @@ Results over every corner
 -------------------------
 
 Each figure is the worst over the samples and temperatures that its row runs at that corner,
-from the CI run of 4e82307 (``.ci/run`` on a clean clone), as signoff wrote them to
+from the CI run of 411a3e0 (``.ci/run`` on a clean clone), as signoff wrote them to
 ``spec/values.csv`` and ``scripts/datasheet_table.py`` typed them out. The corners are those of
 the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ff_hot (1.32 V, 70 C), sf_cold
 (1.08 V, -10 C) and fs_hot (1.08 V, 70 C). Rows held at 1.08 V run at that supply at every
@@ -300,8 +300,8 @@ from a run of the control and decoder with the gates of 16 columns and the extra
 the split from the cell's read current and a discharge of the extracted bitline, and the
 last two from 16 extracted columns that start split by 100 and 400 mV and fire together on the
 switched supply. The model bench then runs the transistor read at the same corner and prints
-the difference. The table gives the figures of the CI run of 4e82307. The model is within
-0.8 to 3.3% of the transistors, and a little fast at every corner.
+the difference. The table gives the figures of the CI run of 411a3e0. The model is within
+0.8 to 3.0% of the transistors, and a little fast at every corner.
 
 .. include:: datasheet_model.rst
 

@@ -239,7 +239,8 @@ the shortest run we could find, on the first cut, before its fix.
        short on VDDA, which read the sleep current at tt 0.7% high.
      - moderate
      - Every node that no ``.ic`` holds starts from a nodeset typed out from a run of its state
-       (``bench/*.nodeset``), with the cells' nodes set by each deck from its own pattern.
+       (``bench/*.nodeset``), with the cells' nodes set by each deck from its own pattern. The
+       runs that start asleep at ss_cold and ``wake_forced`` still step (``doc/verification.rst``).
      - ``op_iterations`` and ``op_stepping_runs`` in the output of every command bench, and the
        CPU ledger in ``doc/verification.rst``.
    * - 23
@@ -249,8 +250,10 @@ the shortest run we could find, on the first cut, before its fix.
        290 ns and the second set of options ran the whole read again; on a quiet machine the
        bench took 22 minutes, half its time-out.
      - serious
-     - The read is two runs of eight words, the 500 ns of settled sleep a run of its own at
-       50 ns steps, and the awake runs take a largest step of 500 ps, at which each deck that
-       had stopped at 1 ns finished on its first set of options.
+     - The read is two runs of eight words, so a stop costs at most one of them again, and the
+       500 ns of settled sleep a run of its own at 50 ns steps. The awake runs take a largest
+       step of 500 ps, at which each of the four decks tried that had stopped at 1 ns finished
+       on its first set of options; other decks still stop at it now and then and go on to the
+       next set.
      - ``function`` and ``function_inverse`` at every corner; each bench's CPU time against a
        third of its time-out in the CPU ledger.

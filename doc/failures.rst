@@ -412,9 +412,13 @@ about half of the ``sa_offset`` samples. In the checkerboard's write run at tt t
 solve hit a singular matrix (ngspice named ``xmem.xcontrol.we_q``) and gmin stepping took 388
 iterations and about 87 CPU-seconds, some 45 CPU-minutes over the ten checkerboard benches of a
 CI run. Every node that no ``.ic`` holds now starts from a nodeset typed out from a run of its
-state (``doc/verification.rst``, starting guesses), and each of those operating points takes 6
-to 15 iterations. In the sleep bench gmin stepping had also stopped 0.3 mV short on VDDA, within
-Newton's tolerance, which read the sleep current at tt 0.7% high (5.213 against 5.178 nA).
+state (``doc/verification.rst``, starting guesses), and those operating points take 6 to 68
+iterations, but for the runs that start asleep at ss_cold, where a PSP device's internal noise
+node in the unpowered control block makes the matrix singular. In the sleep bench gmin stepping
+had also stopped 0.3 mV short on VDDA, within Newton's tolerance, which read the sleep current
+at tt 0.7% high (5.213 against 5.178 nA). A nodeset for ``wake_forced`` was tried and dropped:
+its forced start leaves the sense amplifiers' set nodes with two solutions, and the guess from
+tt chose the other one at ff_hot.
 
 Whole transients run again after a stop
 ---------------------------------------
@@ -428,3 +432,16 @@ words, the second from the state the first left, and the 500 ns of settled sleep
 own at 50 ns steps, so a stop costs at most one short run. The awake runs also take a largest
 step of 500 ps in place of 1 ns: each deck that stopped at 1 ns finished at 500 ps
 (``doc/verification.rst``).
+
+Wake held at every level the sleep run left
+-------------------------------------------
+
+The first split of the checkerboard handed the sleep run's end to the wake run as an ``.ic`` on
+every handed-over node, both nodes of every cell, VDDA, VDDP and the power switch. At ss_cold
+Newton failed from that start, gmin stepping and true gmin stepping failed too, and source
+stepping found the operating point after 2,012 iterations, about 300 CPU-seconds; the bench
+then stopped, since it takes a failed gmin stepping for a failed run. The wake run now starts
+from the settled sleep state again, as the sleep run does: the low node of every cell held by
+``.ic`` at the pattern the sleep run ended with, the sequencer's registers at their levels, and
+VDDA left free. Its operating point at ss_cold takes the same 382 iterations of gmin stepping as
+the sleep run's, and at the other corners 6 to 16.

@@ -131,10 +131,6 @@ Every node that no ``.ic`` holds starts from a nodeset. The files are typed out 
      - macro in the settled sleep state, cells left out
      - ``sleep`` deck
      - ``sleep``, ``wake``, the checkerboards' sleep and wake runs
-   * - ``bench/wake_forced.nodeset``
-     - macro powered with ISO high, cells left out
-     - ``wake_forced`` deck
-     - ``wake_forced``
    * - ``bench/sequencer_awake.nodeset``, ``bench/sequencer_sleep.nodeset``,
        ``bench/sequencer_reset.nodeset``
      - the sequencer at READY, asleep, and in reset
@@ -144,6 +140,14 @@ Every node that no ``.ic`` holds starts from a nodeset. The files are typed out 
      - the sense amplifier, and the margin bench, idle
      - their own decks
      - ``sa_offset``, ``sae_margin``
+
+``wake_forced`` has no nodeset. Its forced start (``.ic`` on the control block's registers and
+clock gates, ISO high, CLK high) leaves the sense amplifiers' set nodes with more than one
+solution: a nodeset typed out from its run at tt landed them low at ff_hot, where gmin stepping
+lands the odd columns' set nodes at 1.06 V, and the highest word line at ff_hot fell from 3.34
+to 1.18 mV and WEN's from 10.5 to 4.1 mV, both peaks at the falling clock edge at 10.4 ns. The
+nodeset would decide a state that the deck does not set, so the bench keeps its start through
+gmin stepping (about 30 CPU-seconds a run).
 
 A nodeset is only a starting guess. The cells' own nodes are left out of every file and set by
 each deck from its pattern: both nodes by ``.ic`` where the array is powered, and in the sleep
@@ -158,9 +162,17 @@ operating points took, and ``op_stepping_runs``, how many of its runs needed gmi
 stepping.
 
 Before the nodesets, every checkerboard run, every ``sleep``, ``wake`` and ``wake_forced`` run,
-and about half the ``sa_offset`` samples went through gmin stepping. The checkerboard's write
-run at tt took 388 Newton iterations and about 87 CPU-seconds for its operating point, against
-7 iterations with them. The sleep bench's operating point took 170 iterations and now takes 7,
+and about half the ``sa_offset`` samples went through gmin stepping. With them, only the runs
+that start asleep at ss_cold still do (``sleep``, ``wake`` and the checkerboards' sleep and wake
+runs, 287 to 382 iterations): the first Newton solve meets a singular matrix at the internal
+noise node of a PSP device in the unpowered control block
+(``n.xmem.xcontrol.xce.xn5.nsg13_lv_nmos#NOI``), where VDDP has sagged to 64 mV at -10 C.
+Outside the whole-macro runs, ``sequencer_tran`` (5 runs), ``write`` (36 of its 150 samples),
+the bitline run of ``model`` at ss_cold, and every ``wake_forced`` run still go through gmin
+stepping.
+
+The checkerboard's write run at tt took 388 Newton iterations and about 87 CPU-seconds for its
+operating point, against 7 iterations with the nodesets. The sleep bench's operating point took 170 iterations and now takes 7,
 and its figures moved: at tt the sleep current is 5.178 nA against 5.213 nA and VDDA 0.8636 V
 against 0.8633 V. Both runs of the sleep deck at ``reltol=1e-5`` give 5.178 nA and 0.86361 V,
 so gmin stepping had stopped 0.3 mV short on VDDA, within the default Newton tolerance, and
