@@ -546,111 +546,202 @@ and the wcs passives belongs to the ``vddp_droop`` entry of ``signoff/pending``.
 CPU ledger
 ----------
 
-CPU time of the CI run of 75b42ab, ``.ci/run`` on a clean clone with an empty HOME, under
-``/usr/bin/time``: 19,495 CPU-seconds (325 CPU-minutes, user plus system) and 44.2 minutes on 8
-cores, with nothing else running on the machine. The last CI run, of 4e82307 (the same benches
-and circuits, with docs and a Makefile target after them), gave the same figures and the same
-solver attempts in 19,340 CPU-seconds (322 CPU-minutes) and 43.6 minutes, its longest ngspice
-runs being the address run at ff_hot on its second set (502 s) and the checkerboards' reads at
-fs_hot (486 and 482 s). The final CI run, of f00d96c (the model bench's column lines written
-once, reasons beside two control drivers, and docs), gave the same figures, model results and
-solver attempts in 19,959 CPU-seconds (333 CPU-minutes) and 44.7 minutes, with about 2
-CPU-minutes of our own ngspice runs on the machine in its first minutes; its longest ngspice
-runs were address at ff_hot on its second set (520 s) and the checkerboards' reads at fs_hot
-(502 and 490 s). Each ngspice run is single-threaded and signoff ran eight at a time on the
-eight cores, so the time from a run's deck to its log in the CI's run folders stands for its CPU
-time; those times add up to about 19,070 s. The rest is the sequencer's flow, the planted fault
-that runs its own ``signoff sim`` in a copy, and the set-up. The budget is 8 CPU-minutes for
-each ngspice run and 150 CPU-minutes for the whole ``.ci/run``.
+The final CI run, of 45332ae: ``.ci/run`` on a clean clone with an empty HOME, under
+``/usr/bin/time``, with nothing else running on the machine: 19,079 CPU-seconds (318
+CPU-minutes, user plus system) and 43.9 minutes on 8 cores. It ended ``SIGNOFF OPEN`` on
+``signoff/buka.toml`` (35 of 35 rows met, two planted faults listed as misses) and
+``SIGNOFF PASS`` on ``signoff/column.toml``. The run before it, of 411a3e0, which had a nodeset
+for ``wake_forced`` and was otherwise the same, took 18,059 CPU-seconds (301 CPU-minutes) and
+41.4 minutes, with the same figures but ``wake_forced``'s. The budget is 8 CPU-minutes for each
+ngspice run and 200 CPU-minutes for the whole ``.ci/run`` (aim 150); the whole run is over it
+and stands in ``signoff/pending`` (``cpu_time``).
+
+Each ngspice run is single-threaded and signoff ran eight at a time on the eight cores, so the
+time from a run's deck to its log in the CI's run folders stands for its CPU time. Under that
+load a run takes about 1.3 times its time alone on the machine (the checkerboard's write run at
+tt: 261 s alone, 340 s in CI). The operating-point iterations are those of each finished
+transient's solver statistics (``rusage all`` at the end of its log); the benches without a
+transient have none. The table sums the runs of 45332ae; they add up to 18,446 s, and the rest
+is the planted faults (which run in copies that signoff removes), the sequencer's flow, pytest
+and the set-up.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs in CI
+     - Corners and samples
+     - ngspice runs
      - CPU time
+     - Operating-point iterations
+     - Runs through gmin stepping
+     - Runs again on a later set
      - Longest ngspice run
-   * - ``checkerboard``, ``checkerboard_inverse``
-     - 10 (three ngspice runs each, and a short run of the sequencer alone)
-     - 9,293 s (155 minutes): write runs 3,052 s, wake runs 1,610 s, read runs 4,539 s
-     - 483 s, the read run at fs_hot on its second set of options, after a first set that
-       ngspice stopped on its time step; the inverse pattern's read there took 480 s
+   * - ``checkerboard``
+     - 5
+     - 31
+     - 4,128 s
+     - 6 to 382
+     - 2
+     - 1
+     - 365 s, ``ff_hot/write.sp``
+   * - ``checkerboard_inverse``
+     - 5
+     - 31
+     - 3,844 s
+     - 6 to 358
+     - 2
+     - 1
+     - 336 s, ``ff_hot/write.sp``
    * - ``sae_margin``
      - 150
-     - 2,447 s
-     - 21 s
+     - 150
+     - 2,876 s
+     - none
+     - 0
+     - 0
+     - 26 s, ``ss_cold_sample_9/run.sp``
    * - ``address``
      - 5
-     - 1,858 s
-     - 496 s, ff_hot on its second set of options
+     - 5
+     - 1,887 s
+     - 7 to 16
+     - 0
+     - 0
+     - 400 s, ``ff_hot/address.sp``
    * - ``read`` (``signoff/buka.toml``)
-     - 18 (10 nominal, 8 samples at ss_cold)
-     - 1,590 s, with two samples on their third set
-     - 168 s
+     - 18
+     - 22
+     - 1,700 s
+     - 7 to 16
+     - 0
+     - 4
+     - 193 s, ``ss_cold_sample_1/read_attempt3.sp``
    * - ``model``
-     - 5 (eighteen ngspice runs each)
-     - 643 s, of which the transistor reads are 305 s
-     - 64 s, the transistor read at ss_cold
-   * - ``snm_hold``
-     - 150
-     - 680 s
-     - 6 s
+     - 5
+     - 90
+     - 724 s
+     - 7 to 194
+     - 1
+     - 0
+     - 72 s, ``ss_cold/read.sp``
    * - ``wake``
      - 5
-     - 573 s
-     - 115 s
+     - 11
+     - 704 s
+     - 6 to 382
+     - 1
+     - 1
+     - 141 s, ``sf_cold/wake_attempt2.sp``
+   * - ``snm_hold``
+     - 150
+     - 300
+     - 697 s
+     - 17 to 55
+     - 0
+     - 0
+     - 6 s, ``tt_vdd_1.08_sample_18/sleep.sp``
    * - ``read`` (``signoff/column.toml``)
      - 6
-     - 361 s
-     - 65 s
-   * - ``wake_forced``
-     - 5
-     - 373 s
-     - 99 s
+     - 6
+     - 449 s
+     - 7 to 16
+     - 0
+     - 0
+     - 79 s, ``ss_cold_temp_-10_vdd_1.08/read.sp``
    * - ``active``
      - 1
-     - 350 s, on its second set of options
-     - 278 s
+     - 2
+     - 407 s
+     - 8 to 8
+     - 0
+     - 1
+     - 326 s, ``tt/active_attempt2.sp``
+   * - ``wake_forced``
+     - 5
+     - 5
+     - 370 s
+     - 256 to 718
+     - 5
+     - 0
+     - 103 s, ``ss_cold/wake_forced.sp``
    * - ``sa_offset``
      - 150
-     - 311 s
-     - 4 s
+     - 150
+     - 301 s
+     - none
+     - 0
+     - 0
+     - 4 s, ``sf_cold_sample_4/run.sp``
    * - ``sleep``
-     - 15 (5 nominal, 10 samples at ff_hot)
-     - 297 s
-     - 22 s
+     - 15
+     - 15
+     - 170 s
+     - 7 to 287
+     - 1
+     - 0
+     - 30 s, ``ss_cold/sleep.sp``
    * - ``sequencer_tran``
      - 5
-     - 107 s
-     - 22 s
-   * - ``snm_read``, ``write``, and the faults on them
-     - 600
-     - 183 s
-     - under 1 s
-   * - ``sae_chain_one_stage_short`` (fault)
-     - 20 runs of ``sae_margin``, 10 on each copy
-     - about 380 s, from the run's total (its runs sit in a copy that signoff removes)
-     - about 20 s
-   * - ``sequencer_flow``, ``sequencer``
-     - 1 each
-     - about 60 s (the flow on two threads, 45 s wall) and under 1 s
+     - 5
+     - 110 s
      - none
+     - 5
+     - 0
+     - 25 s, ``sf_cold/run.sp``
+   * - ``snm_read``
+     - 150
+     - 150
+     - 42 s
+     - none
+     - 0
+     - 0
+     - 0 s, ``ss_cold_vdd_1.08_sample_25/run.sp``
+   * - ``write``
+     - 150
+     - 150
+     - 36 s
+     - none
+     - 36
+     - 0
+     - 0 s, ``ss_cold_vdd_1.08_sample_14/run.sp``
 
-The benches that came with the model, the sequencer's bench and flow and the last planted
-fault take about 18 CPU-minutes of the run: 10.7 for the model, 6.3 for the fault and 1 for the
-flow. The run is 24 CPU-minutes over the 301 of 843ea8f, the last earlier run with nothing else
-on the machine, and level with the 324 of 2795215. Three ngspice runs reach or pass their
-8 CPU-minutes, all second sets of solver options after the first set stopped on its time step:
-``address`` at ff_hot (496 s) and the two checkerboards' read runs at fs_hot (483 and 480 s).
-The whole run is listed in ``signoff/pending``, and the two checkerboards are almost half of it.
-Earlier runs of the whole CI: 326 CPU-minutes for 8d1502d (the first cut of this version, with
-runs that stopped in ngspice or reached their time-out), 276 CPU-minutes and 40.3 minutes for
-6803568 (the checkerboard split into three runs, the solver attempts and the shorter small
-benches), 274 CPU-minutes and 35.8 minutes for 297613c, 302 CPU-minutes for 4fd0c43, whose
-sense-enable rows run at all five corners in place of two, 272 CPU-minutes and 35.9 minutes for
-d53eaf6, 311 CPU-minutes and 41.8 minutes for c26d3ef, the first with the extracted column, 301
-CPU-minutes and 40.5 minutes for 843ea8f, and 324 CPU-minutes and 44.8 minutes for 2795215, with
-about 6 CPU-minutes of other ngspice runs on the machine. The levers left are the sequencer as
-its RTL in the long whole-macro runs (about 13% of the run, measured on the earlier single-run
-checkerboard), and fewer cycles in the checkerboard's write and read runs, which the function
-rows fix at 16 words each.
+Per bench and corner the longest are the checkerboard at ss_cold (1,047 s, 17 minutes, with
+two operating points through gmin stepping and its second read run again on ``reltol=3e-4``),
+then the inverse checkerboard at ss_cold and sf_cold (822 and 804 s); every other checkerboard
+took 688 to 797 s. Against a third of their 45-minute time-out (900 s) the checkerboard at
+ss_cold is over, at 39%, and every other one within. ``address`` took at most 400 s (ff_hot),
+22% of its 30 minutes, and ``active`` 407 s with its second set, 34% of its 20 minutes, just
+over a third. No ngspice run took more than 400 s.
+
+What the levers took off, each measured on this machine:
+
+* Nodesets for every operating point: the checkerboard's write run at tt took 388 iterations
+  and about 87 CPU-seconds for its operating point, and 7 iterations with them. The sleep bench
+  went from about 22 to about 10 CPU-seconds a run, ``wake_forced`` from 62 to 31
+  (dropped again, see above), ``wake`` from 118 to 106 at tt.
+* The 500 ns of sleep as a run of its own at 50 ns steps: at tt the checkerboard's wake run
+  had 1,512 time points and 98 CPU-seconds of analysis, and the sleep and wake runs now have 21
+  and 532 time points and 2.5 and 45 CPU-seconds.
+* The read in two runs of eight words: about 15 CPU-seconds more for each checkerboard, for the
+  second run's parsing and operating point, and a stop costs one run of eight words again. In
+  CI the second read run at ss_cold stopped once and ran again on its second set.
+* The 500 ps largest step: ``address`` at ff_hot took 612 CPU-seconds (its first set stopped
+  at 130 ns and its second ran 500 s) and takes 334 s on its first set; the inverse
+  checkerboard's 16-word read at fs_hot stopped at 292 ns after 344 s and ran 454 s more on its
+  second set, and at 500 ps it finished on its first in 313 s. A run that finished at 1 ns
+  takes about 5% more.
+* Tolerances: none adopted (see "Stops on the time step"). A looser ``chgtol`` took the write
+  run's time points from 2,470 to 789 over its first 250 ns, but every deck it was tried on
+  stopped.
+* Not yet taken: the sequencer off the awake cycles. A write run at tt with static SLEEP and
+  ISO lines in place of the sequencer netlist took 19.6 ms a Newton iteration against 22.4 ms,
+  about 12% of the checkerboards' write and read runs; as its RTL through d_cosim it would keep
+  the sequence live. The sense-enable bench's 150 runs are 14 to 16 CPU-seconds each, of which
+  parsing is 5.2 s and the trapezoidal transient at a fixed 10 ps step 10.7 s: a shorter deck
+  has to keep the 10 ps step through the latch decision, so only fewer devices would cut it
+  much.
+
+Earlier runs of the whole CI, each on the 8-core machine of its own session: 333 CPU-minutes
+and 44.7 minutes for f00d96c, 322 for 4e82307, 325 for 75b42ab, and 474 CPU-minutes and 63.4
+minutes for 07aaef4 on a machine that ran the same work 1.4 times slower; 326 for 8d1502d, 276 for 6803568, 274 for 297613c, 302 for 4fd0c43, 272 for d53eaf6 (with
+the schematic column), 311 for c26d3ef, 301 for 843ea8f and 324 for 2795215.

@@ -35,11 +35,11 @@ power switch and sequencer as schematics. The cell margins and the sense-amplifi
 from the schematics of the bitcell and the sense amplifier. The Source column says which.
 
 Each figure is the worst over the corners (and samples) that its row runs, from the CI run
-(`.ci/run`) of commit 4e82307 on a clean clone with an empty HOME. That run ended
+(`.ci/run`) of commit 45332ae on a clean clone with an empty HOME. That run ended
 `SIGNOFF OPEN` on `signoff/buka.toml` with all 35 rows met and two planted faults listed as
-misses, in 43.6 minutes and 322 CPU-minutes on 8 cores. The run of 75b42ab, which has the same
-benches and circuits, and the final one of f00d96c (333 CPU-minutes, 44.7 minutes) gave the
-same figures. On `signoff/column.toml` the column
+misses, and `SIGNOFF PASS` on `signoff/column.toml`, in 43.9 minutes and 318 CPU-minutes on 8
+cores (`doc/verification.rst`, CPU ledger). The earlier CI runs of 4e82307 and f00d96c gave the
+same figures, but where the text says otherwise. On `signoff/column.toml` the column
 passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of its row.
 That configuration's read bench lists the drawn column alone and brings the schematics of the
 decoder, control and power switch itself, so signoff judges the row on the extracted column.
@@ -68,9 +68,9 @@ of c26d3ef, the first with the extracted column.
 | Sense-node gap at the decision (project row) | at least 50% of VDDP | 99.995% | ff_hot | schematic |
 | Word line to tail, mean less 3 sigma (project row) | at least 0.12 ns | 0.275 ns | ff_hot | extracted column |
 | Weak-cell split at the tail's turn-on, mean less 3 sigma (project row) | at least 120 mV | 176.3 mV | sf_cold | extracted column |
-| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each, access 2.78 to 3.13 ns | ss_cold | extracted column |
+| Whole-macro read, 8 samples at ss_cold (project row) | 0 bits each | 0 bits in each, access 2.83 to 3.13 ns | ss_cold | extracted column |
 | Sequencer netlist on transistors (project row) | 0 checks | 0 | every corner | schematic |
-| Model access time against the transistor read (`model_agreement`) | at most 15% | 3.3% | ss_cold | model against extracted column |
+| Model access time against the transistor read (`model_agreement`) | at most 15% | 3.0% (3.3% in the CI run of 4e82307, at a 1 ns step) | ss_cold | model against extracted column |
 | Sequencer bench and reset test in Icarus (`sequencer_bench`, `sequencer_reset`) | 0 failures, 0 unknown outputs | 0 and 0 | | RTL |
 | Sleep release to READY at 50 MHz (`sequencer_ready`) | at most 80 ns | 59.5 ns | release 0.5 ns before an edge | RTL |
 | Sequencer in the stock OpenROAD flow, route violations | 0 | 0 | | routed sequencer |
@@ -84,9 +84,12 @@ current from 135.6 to 147.8 uA, because the sense amplifier's local clock runs a
 wire (`doc/failures.rst`). The weak-cell split and the word line to tail margin grew, because
 the tail now fires later. The read bench also prints the sag of VDDP at a read
 (`vddp_droop_mv`): 46 to 49 mV at ss_cold and up to 65.1 mV at ff_hot, 70 C, against the plan's
-50 mV (CI run of 4e82307, extracted column, listed in `signoff/pending`). Two of the eight read
-samples at ss_cold finished on their third set of solver options (`maxord=1`), which gives a
-shorter access (2.78 and 2.83 ns) than the first set (`doc/verification.rst`).
+50 mV (CI run of 4e82307, extracted column, listed in `signoff/pending`; 64.9 mV in that of
+45332ae). In the CI run of 45332ae one of the eight read samples at ss_cold finished on its
+third set of solver options (`maxord=1`) and one on its second (`reltol=3e-4`), which give a
+shorter access (2.83 and 2.91 ns) than the first set (3.05 to 3.13 ns, `doc/verification.rst`).
+The active current is judged at a 1 ns largest step; at a finer step the same bench reads
+151.2 uA at tt, over its 150 uA limit, which stands in `signoff/pending`.
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the read
@@ -127,7 +130,7 @@ check (`make rule-check`), and then `signoff run` on every configuration. Single
 |---|---|
 | `netlist/` | One subcircuit a file. `row_decoder.spice` is typed out by `scripts/row_decoder.py` and `buka_sequencer.spice` by `scripts/sequencer_spice.py` from the Yosys netlist |
 | `rtl/buka_sequencer.sv` | Sleep and wake sequencer |
-| `bench/` | ngspice decks and command benches. The whole-macro benches share `host.py`; `awake.nodeset` and `sae_margin.nodeset` are typed out by `scripts/make_nodesets.py` from a run at tt |
+| `bench/` | ngspice decks and command benches. The whole-macro benches share `host.py`; the `.nodeset` files, one for each starting state, are typed out by `scripts/make_nodesets.py` from runs at tt |
 | `buka/snm.py` | SNM from a 45-degree rotated butterfly |
 | `buka/model.py` | Access time and bit-failure model, on parameters from `bench/model.py` |
 | `flow/sequencer/` | ORFS configuration, SDC and timing script of the sequencer, run by `scripts/sequencer_flow.sh` |
