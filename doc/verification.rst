@@ -741,6 +741,12 @@ What the levers took off, each measured on this machine:
   has to keep the 10 ps step through the latch decision, so only fewer devices would cut it
   much.
 
+What was read: the figures of every row at every corner against those of the CI run of
+4e82307, the operating points of ``wake_forced`` at ff_hot with and without its nodeset node by
+node, and the time of its word-line and WEN peaks. No waveform of the new sleep, wake and read
+runs was plotted; they are checked by their figures and by the levels each run hands to the
+next.
+
 Earlier runs of the whole CI, each on the 8-core machine of its own session: 333 CPU-minutes
 and 44.7 minutes for f00d96c, 322 for 4e82307, 325 for 75b42ab, and 474 CPU-minutes and 63.4
 minutes for 07aaef4 on a machine that ran the same work 1.4 times slower; 326 for 8d1502d, 276 for 6803568, 274 for 297613c, 302 for 4fd0c43, 272 for d53eaf6 (with
