@@ -145,8 +145,8 @@ def read_deck(header, netlist, folder, inverse, state, words, first, options):
     lines += host.flop_state(vdd, registers, "xmem.xcontrol")
     lines += host.nodesets(host.AWAKE_NODESET, host.SEQUENCER_AWAKE_NODESET)
 
-    saved = ["v(vdd)"] + [f"v(q{i})" for i in range(16)]
-    saved += handed_over(flops) + [f"v(xmem.xcontrol.{flop}.net5)" for flop in CONTROL_REGISTERS]
+    handed = handed_over(flops) + [f"v(xmem.xcontrol.{flop}.net5)" for flop in CONTROL_REGISTERS]
+    saved = ["v(vdd)"] + [f"v(q{i})" for i in range(16)] + handed
     control = [f"tran 100p {ns(stop)} 0 {host.MAX_STEP}",
                "meas tran supply find v(vdd) at=1n", "let half = supply/2", "let wrong = 0"]
     for index, word in enumerate(words):
@@ -157,7 +157,7 @@ def read_deck(header, netlist, folder, inverse, state, words, first, options):
             check = "(level lt half)" if (expected >> bit) & 1 else "(level gt half)"
             control.append(f"let wrong = wrong + {check}")
     control.append('echo "wrong_bits = $&wrong"')
-    control += end_values(saved[17:], stop)
+    control += end_values(handed, stop)
     return "\n".join(lines + host.deck_end(options, saved, control))
 
 

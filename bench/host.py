@@ -321,7 +321,7 @@ def awake_state(stores_one, iso=False):
             *cell_state(stores_one, "{vdd}")]
 
 
-# SETTLED SLEEP STATE
+# NETLISTS OF A RUN
 
 # Blocks around the column that stay schematics; a configuration may leave them to the bench.
 PERIPHERY = ("row_decoder", "control", "power_switch")
@@ -335,7 +335,6 @@ def periphery(folder, netlist):
     itself. Their kit devices are called as the kit's subcircuits, as signoff calls them.
     """
     import re
-    from pathlib import Path
 
     root = Path(__file__).resolve().parent.parent
     supplied = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
@@ -399,6 +398,8 @@ def project_includes(header, netlist, folder):
             f".include {folder / 'kit_cells.spice'}"] + [
         f".include {root / 'netlist' / (name + '.spice')}" for name in files]
 
+
+# SETTLED SLEEP STATE
 
 def sequencer_flops():
     import re
