@@ -412,8 +412,8 @@ about half of the ``sa_offset`` samples. In the checkerboard's write run at tt t
 solve hit a singular matrix (ngspice named ``xmem.xcontrol.we_q``) and gmin stepping took 388
 iterations and about 87 CPU-seconds, some 45 CPU-minutes over the ten checkerboard benches of a
 CI run. Every node that no ``.ic`` holds now starts from a nodeset typed out from a run of its
-state (``doc/verification.rst``, starting guesses), and those operating points take 6 to 68
-iterations, but for the runs that start asleep at ss_cold, where a PSP device's internal noise
+state (``doc/verification.rst``, starting guesses), and those operating points take 6 to 84
+iterations in the final CI run, but for the runs that start asleep at ss_cold, where a PSP device's internal noise
 node in the unpowered control block makes the matrix singular. In the sleep bench gmin stepping
 had also stopped 0.3 mV short on VDDA, within Newton's tolerance, which read the sleep current
 at tt 0.7% high (5.213 against 5.178 nA). A nodeset for ``wake_forced`` was tried and dropped:
@@ -430,7 +430,8 @@ the operating points through gmin stepping the whole bench took 22 minutes on a 
 and on a busy one it ran into its 45-minute time-out. The read now runs as two runs of eight
 words, the second from the state the first left, and the 500 ns of settled sleep run on their
 own at 50 ns steps, so a stop costs at most one short run. The awake runs also take a largest
-step of 500 ps in place of 1 ns: each deck that stopped at 1 ns finished at 500 ps
+step of 500 ps in place of 1 ns: each of the four decks tried that stopped at 1 ns finished at
+500 ps on its first set, though other decks still stop at it now and then
 (``doc/verification.rst``).
 
 Wake held at every level the sleep run left
@@ -445,3 +446,13 @@ from the settled sleep state again, as the sleep run does: the low node of every
 ``.ic`` at the pattern the sleep run ended with, the sequencer's registers at their levels, and
 VDDA left free. Its operating point at ss_cold takes the same 382 iterations of gmin stepping as
 the sleep run's, and at the other corners 6 to 16.
+
+Active current read at too coarse a step
+----------------------------------------
+
+The 500 ps step was tried on the active bench too, and its figure moved where no other bench's
+did: at tt from 147.79 uA (1 ns step, on its second set) to 151.21 uA, over the 150 uA limit,
+and at 250 ps and at ``reltol=1e-4`` with a 200 ps step to 152.11 and 151.17 uA. The bench
+averages ``i(vdd)`` over its time points, and at 1 ns those undersample the current's spikes.
+The bench keeps the 1 ns step its row has been judged at, and the converged figure stands in
+``signoff/pending`` (``active_current_converged``) until the active current is repaired.
