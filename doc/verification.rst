@@ -742,10 +742,16 @@ What the levers took off, each measured on this machine:
   much.
 
 What was read: the figures of every row at every corner against those of the CI run of
-4e82307, the operating points of ``wake_forced`` at ff_hot with and without its nodeset node by
-node, and the time of its word-line and WEN peaks. No waveform of the new sleep, wake and read
-runs was plotted; they are checked by their figures and by the levels each run hands to the
-next.
+4e82307; the operating points of ``wake_forced`` at ff_hot with and without its nodeset, node by
+node, and the time of its word-line and WEN peaks (10.4 ns, at the falling clock edge, in both);
+the sleep bench's ``i(vdd)`` and VDDA at tt over the whole run (a copy of the CI deck of
+45332ae with ``wrdata``), flat at -5.1778 nA and 0.863614 V from the first time point, so the
+new 5.178 nA is no settling current; and the read at ss_cold, -10 C (``read_waves.txt`` of the
+same CI run, at the 500 ps step), where the word line of word 3 rises 1.73 ns after CLK, SAE
+0.35 ns later, and Q0 crosses half rail once in each timed read, 3.00 and 3.06 ns after CLK,
+the second being the row's 3.0585 ns; the model's transistor read at ss_cold is the same deck.
+No waveform of the new checkerboard sleep, wake and read runs was plotted; they are checked by
+their figures and by the levels each run hands to the next.
 
 Earlier runs of the whole CI, each on the 8-core machine of its own session: 333 CPU-minutes
 and 44.7 minutes for f00d96c, 322 for 4e82307, 325 for 75b42ab, and 474 CPU-minutes and 63.4
