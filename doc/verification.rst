@@ -546,9 +546,12 @@ and the wcs passives belongs to the ``vddp_droop`` entry of ``signoff/pending``.
 CPU ledger
 ----------
 
-The final CI run, of 45332ae: ``.ci/run`` on a clean clone with an empty HOME, under
+The CI run of 45332ae: ``.ci/run`` on a clean clone with an empty HOME, under
 ``/usr/bin/time``, with nothing else running on the machine: 19,079 CPU-seconds (318
-CPU-minutes, user plus system) and 43.9 minutes on 8 cores. It ended ``SIGNOFF OPEN`` on
+CPU-minutes, user plus system) and 43.9 minutes on 8 cores. The final run, of 565012d (the
+same benches, with the checkerboard's handed-over list named and docs), gave the same
+``spec/values.csv`` in 19,142 CPU-seconds (319 CPU-minutes) and 43.5 minutes, and 53 of its
+logs show gmin stepping, the same runs as listed below; the table is of 45332ae. It ended ``SIGNOFF OPEN`` on
 ``signoff/buka.toml`` (35 of 35 rows met, two planted faults listed as misses) and
 ``SIGNOFF PASS`` on ``signoff/column.toml``. The run before it, of 411a3e0, which had a nodeset
 for ``wake_forced`` and was otherwise the same, took 18,059 CPU-seconds (301 CPU-minutes) and

@@ -38,7 +38,8 @@ Each figure is the worst over the corners (and samples) that its row runs, from 
 (`.ci/run`) of commit 45332ae on a clean clone with an empty HOME. That run ended
 `SIGNOFF OPEN` on `signoff/buka.toml` with all 35 rows met and two planted faults listed as
 misses, and `SIGNOFF PASS` on `signoff/column.toml`, in 43.9 minutes and 318 CPU-minutes on 8
-cores (`doc/verification.rst`, CPU ledger). The earlier CI runs of 4e82307 and f00d96c gave the
+cores (`doc/verification.rst`, CPU ledger); the final run, of 565012d, gave the same figures in
+319 CPU-minutes. The earlier CI runs of 4e82307 and f00d96c gave the
 same figures, but where the text says otherwise. On `signoff/column.toml` the column
 passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of its row.
 That configuration's read bench lists the drawn column alone and brings the schematics of the
