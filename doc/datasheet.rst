@@ -182,13 +182,16 @@ The sequencer (``rtl/buka_sequencer.sv``) sits on the always-on supply beside th
 Read and write timing
 ---------------------
 
-The host changes ``CE``, ``WE``, ``A`` and ``D`` between edges, and the control registers sample
-them on the rising edge of ``CLK``. In the whole-macro benches the inputs settle 8 ns before the
-edge; the least setup and hold times of the input registers were not characterised. A read opens
-the word line about 1.1 ns after the edge at tt, fires the sense amplifiers about 0.2 ns later
-(the read below), and ``Q`` settles within the access time below. The word line closes as the
-sense amplifiers cut the bitlines away, so the bitline swing stays near the sensed split.
-Precharge waits until the word line and the write drivers are off.
+The host changes ``CE``, ``WE``, ``A`` and ``D`` while ``CLK`` is low, as every bench does (8 ns
+before the rising edge), and the control registers sample them on the rising edge of ``CLK``.
+The registers need their inputs held for a time after the rising edge that is not
+characterised, and no setup time shorter than the benches' 8 ns is characterised either. An
+input that changes shortly after the edge can be captured as the new value, so inputs launched
+on the rising edge are not covered. A read opens the word line about 1.1 ns after the edge at
+tt, fires the sense amplifiers about 0.2 ns later (the read below), and ``Q`` settles within
+the access time below. The word line closes as the sense amplifiers cut the bitlines away, so
+the bitline swing stays near the sensed split. Precharge waits until the word line and the
+write drivers are off.
 
 .. image:: read_timing.png
    :alt: One read at tt: CLK, word line, SAE, bitline pair and Q against time
@@ -245,7 +248,11 @@ from the CI run of 411a3e0 (``.ci/run`` on a clean clone), as signoff wrote them
 the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ff_hot (1.32 V, 70 C), sf_cold
 (1.08 V, -10 C) and fs_hot (1.08 V, 70 C). Rows held at 1.08 V run at that supply at every
 corner. "Extracted column" means the whole macro with the extracted column in all 16 places and
-the decoder, control, power switch and sequencer as schematics. Every row is met.
+the decoder, control, power switch and sequencer as schematics. Every row is met but the
+active current. Its 147.8 uA is read at a 1 ns largest step, which undersamples the current's
+spikes, and at a 500 ps step the same bench reads 151.2 uA at tt (its deck run by hand with the
+extracted column, ``doc/verification.rst``), over its 150 uA limit. The miss is listed in
+``signoff/pending``.
 
 .. include:: datasheet_results.rst
 

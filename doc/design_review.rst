@@ -257,3 +257,9 @@ the shortest run we could find, on the first cut, before its fix.
        next set.
      - ``function`` and ``function_inverse`` at every corner; each bench's CPU time against a
        third of its time-out in the CPU ledger.
+   * - 24
+     - The datasheet called every row met, though the active current misses at a finer step,
+       and let inputs change just after CLK rises, when they can be captured.
+     - moderate
+     - The miss is stated; inputs change while CLK is low.
+     - ``active_current_converged``.

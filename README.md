@@ -36,8 +36,9 @@ from the schematics of the bitcell and the sense amplifier. The Source column sa
 
 Each figure is the worst over the corners (and samples) that its row runs, from the CI run
 (`.ci/run`) of commit 45332ae on a clean clone with an empty HOME. That run ended
-`SIGNOFF OPEN` on `signoff/buka.toml` with all 35 rows met and two planted faults listed as
-misses, and `SIGNOFF PASS` on `signoff/column.toml`, in 43.9 minutes and 318 CPU-minutes on 8
+`SIGNOFF OPEN` on `signoff/buka.toml` with every row met as signoff judged it, although the
+active current is over its limit at a finer step, and two planted faults listed as misses, and
+`SIGNOFF PASS` on `signoff/column.toml`, in 43.9 minutes and 318 CPU-minutes on 8
 cores (`doc/verification.rst`, CPU ledger); the final run, of 565012d, gave the same figures in
 319 CPU-minutes. The earlier CI runs of 4e82307 and f00d96c gave the
 same figures, but where the text says otherwise. On `signoff/column.toml` the column
@@ -61,7 +62,7 @@ of c26d3ef, the first with the extracted column.
 | Sleep current | at most 200 nA (project row 180 nA, stretch 80 nA) | 164.9 nA | ff_hot | extracted column |
 | Sleep current, 10 samples at ff_hot (project row) | at most 200 nA each | 178.5 nA | ff_hot, sample 4 | extracted column |
 | Wake-up, release to first correct read | at most 100 ns | 81.9 ns | ss_cold | extracted column |
-| Active current, alternating read and write, 50 MHz | at most 150 uA | 147.8 uA | tt | extracted column |
+| Active current, alternating read and write, 50 MHz | at most 150 uA | 151.2 uA at a 500 ps step, over the limit (147.8 uA at 1 ns) | tt | extracted column |
 | Forced power-up, highest word line (project row) | at most 100 mV | 3.34 mV | ff_hot | extracted column |
 | Forced power-up, cells flipped (project row) | 0 cells | 0 | every corner | extracted column |
 | Sense-amplifier offset sigma (project row) | at most 12 mV | 9.00 mV | ff_hot | schematic |
@@ -89,8 +90,10 @@ the tail now fires later. The read bench also prints the sag of VDDP at a read
 45332ae). In the CI run of 45332ae one of the eight read samples at ss_cold finished on its
 third set of solver options (`maxord=1`) and one on its second (`reltol=3e-4`), which give a
 shorter access (2.83 and 2.91 ns) than the first set (3.05 to 3.13 ns, `doc/verification.rst`).
-The active current is judged at a 1 ns largest step; at a finer step the same bench reads
-151.2 uA at tt, over its 150 uA limit, which stands in `signoff/pending`.
+The active current's 151.2 uA is not from that CI run: it is the bench's deck at tt, run by hand
+at a 500 ps largest step with the extracted column (`doc/verification.rst`). The bench judges
+the row at its 1 ns step, which undersamples the current's spikes, and the miss stands in
+`signoff/pending`.
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the read
