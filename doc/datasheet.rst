@@ -182,16 +182,16 @@ The sequencer (``rtl/buka_sequencer.sv``) sits on the always-on supply beside th
 Read and write timing
 ---------------------
 
-The host changes ``CE``, ``WE``, ``A`` and ``D`` while ``CLK`` is low, as every bench does (8 ns
-before the rising edge), and the control registers sample them on the rising edge of ``CLK``.
-The registers need their inputs held for a time after the rising edge that is not
-characterised, and no setup time shorter than the benches' 8 ns is characterised either. An
-input that changes shortly after the edge can be captured as the new value, so inputs launched
-on the rising edge are not covered. A read opens the word line about 1.1 ns after the edge at
-tt, fires the sense amplifiers about 0.2 ns later (the read below), and ``Q`` settles within
-the access time below. The word line closes as the sense amplifiers cut the bitlines away, so
-the bitline swing stays near the sensed split. Precharge waits until the word line and the
-write drivers are off.
+The host changes ``CE``, ``WE``, ``A`` and ``D`` while ``CLK`` is low, as every whole-macro bench
+does (8 ns before the rising edge, ``bench/host.py``), and the control registers sample them on
+the rising edge of ``CLK``. The registers need their inputs held for a time after the rising
+edge that is not characterised, and no setup time shorter than the benches' 8 ns is
+characterised either. An input that changes shortly after the edge can be captured as the new
+value, so inputs launched on the rising edge are not covered. A read opens the word line about
+1.1 ns after the edge at tt, fires the sense amplifiers about 0.2 ns later (the read below), and
+``Q`` settles within the access time below. The word line closes as the sense amplifiers cut
+the bitlines away, so the bitline swing stays near the sensed split. Precharge waits until the
+word line and the write drivers are off.
 
 .. image:: read_timing.png
    :alt: One read at tt: CLK, word line, SAE, bitline pair and Q against time
