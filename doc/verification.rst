@@ -559,6 +559,18 @@ for ``wake_forced`` and was otherwise the same, took 18,059 CPU-seconds (301 CPU
 ngspice run and 200 CPU-minutes for the whole ``.ci/run`` (aim 150); the whole run is over it
 and stands in ``signoff/pending`` (``cpu_time``).
 
+The CI run of a2c6666, whose change was to documents only, ran on a clean clone with an empty
+HOME under ``/usr/bin/time -v``, alone on another 8-core machine (AMD EPYC, one thread a core):
+28,892 CPU-seconds (481 CPU-minutes, user plus system) and 65.3 minutes. It ended as the run of
+45332ae did, and ``make datasheet-tables`` typed out the same two datasheet tables from it. Its
+53 logs with gmin stepping are in the same benches. Its ngspice runs took about 1.5 times as
+long as those of 45332ae: the checkerboards 6,292 and 5,945 s, ``sae_margin`` 4,185 s,
+``address`` 3,344 s and ``read`` 2,291 s, with the same deck-to-log measure. On that machine four
+ngspice runs are over 8 CPU-minutes: ``address`` at ff_hot (705 s), the second set of
+``active`` at tt (571 s) and the checkerboards' write runs at sf_cold and ff_hot (523 and 518 s).
+Every checkerboard corner is over a third of its 45-minute time-out, from 1,075 s (the inverse
+at fs_hot) to 1,583 s (the checkerboard at ss_cold, 59%). The table below is of 45332ae.
+
 Each ngspice run is single-threaded and signoff ran eight at a time on the eight cores, so the
 time from a run's deck to its log in the CI's run folders stands for its CPU time. Under that
 load a run takes about 1.3 times its time alone on the machine (the checkerboard's write run at

@@ -39,8 +39,9 @@ Each figure is the worst over the corners (and samples) that its row runs, from 
 `SIGNOFF OPEN` on `signoff/buka.toml` with every row met as signoff judged it, although the
 active current is over its limit at a finer step, and two planted faults listed as misses, and
 `SIGNOFF PASS` on `signoff/column.toml`, in 43.9 minutes and 318 CPU-minutes on 8
-cores (`doc/verification.rst`, CPU ledger); the final run, of 565012d, gave the same figures in
-319 CPU-minutes. The earlier CI runs of 4e82307 and f00d96c gave the
+cores (`doc/verification.rst`, CPU ledger); the run of 565012d gave the same figures in 319
+CPU-minutes, and that of a2c6666 (documents only) the same figures in 481 CPU-minutes and 65.3
+minutes on another 8-core machine. The earlier CI runs of 4e82307 and f00d96c gave the
 same figures, but where the text says otherwise. On `signoff/column.toml` the column
 passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of its row.
 That configuration's read bench lists the drawn column alone and brings the schematics of the
