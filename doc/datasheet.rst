@@ -250,9 +250,9 @@ the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ff_hot (1.32 V, 70
 corner. "Extracted column" means the whole macro with the extracted column in all 16 places and
 the decoder, control, power switch and sequencer as schematics. Every row is met but the
 active current. Its 147.8 uA is read at a 1 ns largest step, which undersamples the current's
-spikes, and at a 500 ps step the same bench reads 151.2 uA at tt (its deck run by hand with the
-extracted column, ``doc/verification.rst``), over its 150 uA limit. The miss is listed in
-``signoff/pending``.
+spikes, and at a 500 ps step the same bench reads 151.2 uA at tt (the ``active`` deck of the CI
+run of 5f1e8b7 at that step, extracted column, ``doc/verification.rst``), over its 150 uA
+limit. The miss is listed in ``signoff/pending``.
 
 .. include:: datasheet_results.rst
 

@@ -341,7 +341,12 @@ The active current is the exception. At tt the 1 ns step stops on its first set 
 over the time points of ``i(vdd)``, so at 1 ns it undersamples the current's spikes, and the
 converged figure at tt is over the 150 uA limit. The ``active`` bench keeps the 1 ns step at
 which its row has been judged, and the converged figure stands in ``signoff/pending``
-(``active_current_converged``) for the repair of the active current.
+(``active_current_converged``) for the repair of the active current. The ``active`` deck of the
+CI run of 5f1e8b7 at tt, with its largest step set to 500 ps and ``CLK``, ``WE``, ``A0``,
+``D0``, ``D2``, ``Q0`` and ``Q2`` saved and nothing else changed, read 151.205 uA again in
+163 s. Its waveform was read over the whole run: writes and reads alternate on the rising
+edges, ``Q0`` and ``Q2`` give at each read the bits written before it and flip at every read,
+and the largest current peaks, up to 986 uA, come at the reads.
 
 Earlier, ``rshunt=1e12`` (1 pA at 1 V from every node) was tried in every set of options. Run
 by hand on the decks of the CI run of 75b42ab, it got the address run at ff_hot and both
@@ -569,7 +574,18 @@ long as those of 45332ae: the checkerboards 6,292 and 5,945 s, ``sae_margin`` 4,
 ngspice runs are over 8 CPU-minutes: ``address`` at ff_hot (705 s), the second set of
 ``active`` at tt (571 s) and the checkerboards' write runs at sf_cold and ff_hot (523 and 518 s).
 Every checkerboard corner is over a third of its 45-minute time-out, from 1,075 s (the inverse
-at fs_hot) to 1,583 s (the checkerboard at ss_cold, 59%). The table below is of 45332ae.
+at fs_hot) to 1,583 s (the checkerboard at ss_cold, 59%).
+
+The CI run of 5f1e8b7, whose change was also to documents only, ran the same way alone on a
+third 8-core machine (AMD EPYC, one thread a core): 22,595 CPU-seconds (377 CPU-minutes, user
+plus system) and 50.8 minutes, over the budget. It ended as the run of 45332ae did, and
+``make datasheet-tables`` typed out the same two datasheet tables from it. Its 53 logs with
+gmin stepping are in the same benches (write 36, ``sequencer_tran`` and ``wake_forced`` 5 each,
+the two checkerboards 2 each, sleep, wake and model 1 each). By the same deck-to-log measure no
+ngspice run took over 8 CPU-minutes (the longest, the inverse checkerboard's write run at
+sf_cold, 443 s), and five of the ten checkerboard corners are over a third of the 45-minute
+time-out, from 913 s (the checkerboard at ff_hot) to 1,265 s (the checkerboard at ss_cold,
+47%). The table below is of 45332ae.
 
 Each ngspice run is single-threaded and signoff ran eight at a time on the eight cores, so the
 time from a run's deck to its log in the CI's run folders stands for its CPU time. Under that

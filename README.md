@@ -39,11 +39,11 @@ Each figure is the worst over the corners (and samples) that its row runs, from 
 `SIGNOFF OPEN` on `signoff/buka.toml` with every row met as signoff judged it, although the
 active current is over its limit at a finer step, and two planted faults listed as misses, and
 `SIGNOFF PASS` on `signoff/column.toml`, in 43.9 minutes and 318 CPU-minutes on 8
-cores (`doc/verification.rst`, CPU ledger); the run of 565012d gave the same figures in 319
-CPU-minutes, and that of a2c6666 (documents only) the same figures in 481 CPU-minutes and 65.3
-minutes on another 8-core machine. The earlier CI runs of 4e82307 and f00d96c gave the
-same figures, but where the text says otherwise. On `signoff/column.toml` the column
-passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of its row.
+cores (`doc/verification.rst`, CPU ledger); the later CI runs, to that of 5f1e8b7, gave the
+same figures, at the CPU costs that the ledger gives. The earlier CI runs of 4e82307 and
+f00d96c gave the same figures, but where the text says otherwise. On `signoff/column.toml`
+the column passed DRC, LVS and extraction, and its read figure (3.07 ns) is within the 5 ns of
+its row.
 That configuration's read bench lists the drawn column alone and brings the schematics of the
 decoder, control and power switch itself, so signoff judges the row on the extracted column.
 In `signoff/buka.toml` the decoder, control and power switch are listed cells that are not
@@ -91,10 +91,10 @@ the tail now fires later. The read bench also prints the sag of VDDP at a read
 45332ae). In the CI run of 45332ae one of the eight read samples at ss_cold finished on its
 third set of solver options (`maxord=1`) and one on its second (`reltol=3e-4`), which give a
 shorter access (2.83 and 2.91 ns) than the first set (3.05 to 3.13 ns, `doc/verification.rst`).
-The active current's 151.2 uA is not from that CI run: it is the bench's deck at tt, run by hand
-at a 500 ps largest step with the extracted column (`doc/verification.rst`). The bench judges
-the row at its 1 ns step, which undersamples the current's spikes, and the miss stands in
-`signoff/pending`.
+The active current's 151.2 uA is not judged by signoff: it is the `active` deck of the CI run of
+5f1e8b7 at tt, run alone at a 500 ps largest step with the extracted column
+(`doc/verification.rst`). The bench judges the row at its 1 ns step, which undersamples the
+current's spikes, and the miss stands in `signoff/pending`.
 
 The sleep current misses its stretch row, as the review of the plan predicted for this array.
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, the read
